@@ -1,0 +1,21 @@
+* ac.sp  untrimmed -3 dB frequency of the whole chain at code 011
+* ---------------------------------------------------------------------
+
+.include chain.spice
+
+Vdd avdd 0 {vdd}
+Vsig sig 0 dc 0 ac 1
+Vsmp sample 0 {vdd}
+
+.control
+ac dec 40 1k 3meg
+let vod = v(outp) - v(outn)
+let gdb = db(vod)
+let target = gdb[0] - 3
+meas ac f3db when gdb=target fall=1
+let f3db_khz = f3db/1e3
+let gain_dc_db = gdb[0]
+echo "f3db_khz = $&f3db_khz"
+echo "gain_dc_db = $&gain_dc_db"
+.endc
+.end
