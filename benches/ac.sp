@@ -1,4 +1,5 @@
-* ac.sp  untrimmed -3 dB frequency of the whole chain at code 011
+* ---------------------------------------------------------------------
+* ac.sp  untrimmed -3 dB frequency at code 011
 * ---------------------------------------------------------------------
 
 .include chain.spice

@@ -1,0 +1,22 @@
+* ---------------------------------------------------------------------
+* noise.sp  output noise at the picked trim code
+* ---------------------------------------------------------------------
+* Sampling switch held in track, so the noise is that of the
+* continuous-time path into the SAR capacitors. The clocked noise of
+* the sampler is not simulated.
+
+.include chain.spice
+.include trim_search.spice
+
+Vdd  avdd   0 {vdd}
+Vsig sig    0 dc 0 ac 1
+Vsmp sample 0 {vdd}
+
+.control
+noise v(outp,outn) Vsig dec 20 10 1meg
+setplot noise2
+let vn_uvrms = sqrt(onoise_total)*1e6
+echo "code = $&code"
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

@@ -1,0 +1,39 @@
+* ---------------------------------------------------------------------
+* bias_core.spice  constant-gm beta multiplier with start-up
+* ---------------------------------------------------------------------
+
+.subckt bias_core vbn avdd avss
+
+* reference diode, two unit devices at 5 uA each
+XMN1a vbn vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 4.1 at L=4, nfet table tt
+XMN1b vbn vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* degenerated side, four times the diode
+XMN2a vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.25 uA/um, gm/ID 7 at L=4, nfet table tt
+XMN2b vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2c vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2d vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2e vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2f vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2g vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2h vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRS   nsrc avss avss sky130_fd_pr__res_high_po_0p35 l=17                                        $ dVGS near 0.22 V at 10 uA
+
+* PMOS mirror, 1:1
+XMP1  vbn vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1.25 uA/um, VSG 1.55 at L=4, pfet table tt
+XMP2  vp  vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* start-up
+* The pull-up is kept below 1.5 uA, so the sense device (one unit copy)
+* holds kick near avss and the kick device stays off in normal operation.
+XMPWa kick avss nwk  avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, about 1 uA
+XMPWb nwk  avss avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNS  kick vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ unit copy, sinks up to 5 uA
+XMNK  vp   kick avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ pulls vp low until vbn rises
+
+* wire load estimates
+Cwvbn vbn  avss 20f
+Cwvp  vp   avss 15f
+Cwnsr nsrc avss 5f
+
+.ends

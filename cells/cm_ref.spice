@@ -1,0 +1,79 @@
+* ---------------------------------------------------------------------
+* cm_ref.spice  input half-circuit replica, vcm and vbp
+* ---------------------------------------------------------------------
+* The reference current comes from a PMOS of the input type whose gate
+* sits at 5/14 of avdd, so it follows avdd, the PMOS threshold and the
+* mobility exactly as the replica does. vcm is then the input level that
+* puts the replica gate at that same fraction, and stays near 1.5 V.
+* vbn is not used by this version.
+
+.subckt cm_ref vcm vbp vbn avdd avss
+
+* ---------------------------------------------------------------------
+* replica of one input half-circuit
+* ---------------------------------------------------------------------
+XMF  avdd vcm gr avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA  gr gr avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP  dr gr avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMD1 dr dr sd1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 dr dr sd2 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD3 dr dr sd3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD1 sd1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
+XRD2 sd2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
+XRD3 sd3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
+
+* ---------------------------------------------------------------------
+* source bias
+* ---------------------------------------------------------------------
+* half a mirror unit feeds two source units, so vbp carries the density
+* of every cell's output source
+XMK  vbp dr sk avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRK  sk avss avss sky130_fd_pr__res_high_po_0p35 l=340
+XMB1 vbp vbp sb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRB1 avdd sb1 avss sky130_fd_pr__res_high_po_0p35 l=690
+XMB2 vbp vbp sb2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRB2 avdd sb2 avss sky130_fd_pr__res_high_po_0p35 l=690
+
+* ---------------------------------------------------------------------
+* reference current
+* ---------------------------------------------------------------------
+XRV1  avdd v1 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV2  v1 v2 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV3  v2 v3 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV4  v3 v4 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV5  v4 v5 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV6  v5 v6 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV7  v6 v7 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV8  v7 v8 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV9  v8 vg avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV10 vg v10 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV11 v10 v11 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV12 v11 v12 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV13 v12 v13 avss sky130_fd_pr__res_high_po_0p35 l=250
+XRV14 v13 avss avss sky130_fd_pr__res_high_po_0p35 l=250
+* a third of the input PMOS, so it carries one mirror unit
+XMR  dq vg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.93 l=4 ad=0.27 as=0.27 pd=2.44 ps=2.44
+XMQ  dq dq sq avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRQ  sq avss avss sky130_fd_pr__res_high_po_0p35 l=170
+
+* ---------------------------------------------------------------------
+* comparison node
+* ---------------------------------------------------------------------
+* vcm rises while the replica carries more than three reference currents
+XMC  vcm vbp sc avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRC  avdd sc avss sky130_fd_pr__res_high_po_0p35 l=690
+XMS  vcm dq ss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS  ss avss avss sky130_fd_pr__res_high_po_0p35 l=680
+* dominant pole of the replica loop
+XCC  vcm avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---------------------------------------------------------------------
+* wire load estimates
+* ---------------------------------------------------------------------
+Cwgr gr  avss 10f
+Cwdr dr  avss 15f
+Cwdq dq  avss 10f
+Cwvg vg  avss 10f
+Cwbp vbp avss 20f
+
+.ends

@@ -1,0 +1,45 @@
+* ---------------------------------------------------------------------
+* cmfb.spice  differential difference common-mode amplifier
+* ---------------------------------------------------------------------
+
+.subckt cmfb outp outn vcm vcmfb vbn avdd avss
+
+* ---------------------------------------------------------------------
+* input stage
+* ---------------------------------------------------------------------
+* tails, one unit copy per pair
+XMTa  taila vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copy, 5 uA
+XMTb  tailb vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Native pairs keep the tails in saturation at vcm 1.35 V, and the source
+* resistors widen the linear range past the 0.25 V swing of each side.
+XMA1  nx outp sa1 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.25 uA/um, gm/ID 6, nvt table tt
+XMA2  ny vcm  sa2 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1  nx outn sb1 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2  ny vcm  sb2 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRA1  sa1 taila avss sky130_fd_pr__res_high_po_0p35 l=67                                  $ gm R near 1
+XRA2  sa2 taila avss sky130_fd_pr__res_high_po_0p35 l=67
+XRB1  sb1 tailb avss sky130_fd_pr__res_high_po_0p35 l=67
+XRB2  sb2 tailb avss sky130_fd_pr__res_high_po_0p35 l=67
+
+* PMOS mirror load, diode on the reference side
+XMPy  ny ny avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.5 uA/um, gm/ID 9, pfet table tt
+XMPx  nx ny avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---------------------------------------------------------------------
+* output stage
+* ---------------------------------------------------------------------
+XMPo  vcmfb nx  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of the load, 5 uA at balance
+XMNo  vcmfb vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ unit copy
+
+* lead-lag compensation
+XRZa  nx  nz1 avss sky130_fd_pr__res_high_po_0p35 l=105
+XRZb  nz1 nz2 avss sky130_fd_pr__res_high_po_0p35 l=105
+XCC   nz2 vcmfb sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* wire load estimates
+Cwnx  nx    avss 10f
+Cwny  ny    avss 10f
+Cwout vcmfb avss 20f
+
+.ends
