@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------
 * Sampling switch held in track, so the noise is that of the
 * continuous-time path into the SAR capacitors. The clocked noise of
-* the sampler is not simulated.
+* the sampler is not simulated. onoise_total is in volts rms, since
+* sqrnoise is not set.
 
 .include chain.spice
 .include trim_search.spice
@@ -15,7 +16,7 @@ Vsmp sample 0 {vdd}
 .control
 noise v(outp,outn) Vsig dec 20 10 1meg
 setplot noise2
-let vn_uvrms = sqrt(onoise_total)*1e6
+let vn_uvrms = onoise_total*1e6
 echo "code = $&code"
 echo "vn_uvrms = $&vn_uvrms"
 .endc

@@ -1,0 +1,46 @@
+* ---------------------------------------------------------------------
+* out_buffer.spice  native follower and sampling switch
+* ---------------------------------------------------------------------
+
+.subckt out_buffer inp inn sample outp outn vbn avdd avss
+
+* ---------------------------------------------------------------------
+* followers
+* ---------------------------------------------------------------------
+* body at avss, so the gain is set by the body effect near 0.86
+XMFp avdd inp fp avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1.5 uA/um, gm/ID 17 at L=0.9, nvt table tt
+XMFn avdd inn fn avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sinks, three unit copies per side
+XMKp1 fp vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp2 fp vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKp3 fp vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn1 fn vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn2 fn vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn3 fn vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------------------------------------------------------------
+* sampling switches
+* ---------------------------------------------------------------------
+XSNp fp track outp avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSPp fp hold outp avdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSNn fn track outn avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSPn fn hold outn avdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ---------------------------------------------------------------------
+* clock driver
+* ---------------------------------------------------------------------
+XIN1 hold sample avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP1 hold sample avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN2 track hold avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP2 track hold avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------------
+* wire load estimates
+* ---------------------------------------------------------------------
+Cwfp  fp    avss 15f
+Cwfn  fn    avss 15f
+Cwtr  track avss 10f
+Cwho  hold  avss 10f
+
+.ends
