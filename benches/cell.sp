@@ -48,6 +48,41 @@ let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
 echo "vcm_v = $&vcmq"
 
+* saturation margin at the corners of the signal swing
+* Each op point puts +/-0.2 V per side on the inputs and +/-0.234 V per
+* side on the held outputs, so every device sees its worst pairing.
+set least = 9
+foreach vi -0.4 0.4
+  foreach vo -0.234 0.234
+    alter Vin dc=$vi
+    alter Vop dc=$vo
+    alter Von dc=-$vo
+    op
+    foreach dev xmfp xmfn xmap xman
+      let margin = @m.xdut.{$dev}.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_05v0_nvt[vdsat]
+      if margin < $least
+        set least = "$&margin"
+      end
+    end
+    foreach dev xmdp1 xmdp2 xmdp3 xmdn1 xmdn2 xmdn3 xmkp xmkn
+      let margin = @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+      if margin < $least
+        set least = "$&margin"
+      end
+    end
+    foreach dev xmpp xmpn xmsp0 xmsp1 xmsp2 xmsp3 xmsn0 xmsn1 xmsn2 xmsn3
+      let margin = @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+      if margin < $least
+        set least = "$&margin"
+      end
+    end
+  end
+end
+alter Vin dc=0
+alter Vop dc=0
+alter Von dc=0
+echo "sat_margin_v = $least"
+
 * transconductance and its phase
 ac dec 40 1k 100meg
 let gd = 2*v(hd)
@@ -61,13 +96,13 @@ set gm_value = $&gm_us
 
 * kT at the bench temperature
 noise v(kt) Vin lin 2 1k 2k
-setplot noise1
+setplot previous
 let fourkt = onoise_spectrum[0]^2/1e6
 set fourkt_value = $&fourkt
 
 * output current noise, half circuit
 noise v(hd) Vin dec 20 1 10meg
-setplot noise3
+setplot previous
 let sd = onoise_spectrum^2
 
 * white level at 100 kHz (index 100), above the 1/f region and far below

@@ -1,9 +1,8 @@
 * ---------------------------------------------------------------------
 * cmloop.sp  common-mode loop gain and margin of both integrators
 * ---------------------------------------------------------------------
-* The top cell is rebuilt here from its blocks so that each cmfb output
-* can be broken from the gates it drives. Trim code 000, the smallest
-* capacitance. Each loop is broken in turn while the other stays closed,
+* Each cmfb output is broken from the gates it drives, at trim code 000,
+* the smallest capacitance. Each loop is broken in turn while the other stays closed,
 * by Middlebrook's voltage and current injection, which keeps the gate
 * load of the sources and the output resistance of the cmfb:
 *   Tv = -v(cmo)/v(cmi), Ti = 1/i_load - 1, T = (Tv Ti - 1)/(Tv + Ti + 2)
@@ -11,8 +10,7 @@
 * the source gate line) is written too, since its sign at DC shows the
 * right-half-plane pole of the crossed transconductors.
 
-.include ../cells/integ1.spice
-.include ../cells/integ2.spice
+.include filter_open.spice
 
 .param v1=0 i1=0 v2=0 i2=0
 
@@ -23,21 +21,7 @@ Vsmp sample 0 {vdd}
 XRsp vcm inp 0 sky130_fd_pr__res_high_po_1p41 l=7
 XRsn vcm inn 0 sky130_fd_pr__res_high_po_1p41 l=7
 
-* ---------------------------------------------------------------------
-* filter with both cm loops brought out
-* ---------------------------------------------------------------------
-Xbias vbn avdd 0 bias_core
-Xref  vcm vbp vbn avdd 0 cm_ref
-Xint1 inp inn n2p n2n n1p n1n vcm vbp vbn 0 0 0 cmo1 cmi1 avdd 0 integ1
-Xint2 n1p n1n n2p n2n vcm vbp vbn 0 0 0 cmo2 cmi2 avdd 0 integ2
-Xbuf  n2p n2n sample outp outn vbn avdd 0 out_buffer
-Cwn1p n1p 0 40f
-Cwn1n n1n 0 40f
-Cwn2p n2p 0 40f
-Cwn2n n2n 0 40f
-Cwvcm vcm 0 80f
-Cwvbp vbp 0 80f
-Cwvbn vbn 0 80f
+Xdut inp inn outp outn vcm 0 0 0 sample cmo1 cmi1 cmo2 cmi2 avdd avdd avdd 0 filter_open
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -57,7 +41,7 @@ alterparam v1 = 1
 reset
 ac dec 20 0.1 100meg
 let tv = -v(cmo1)/v(cmi1)
-let plant = 0.5*(v(n1p) + v(n1n))/v(cmi1)
+let plant = 0.5*(v(xdut.n1p) + v(xdut.n1n))/v(cmi1)
 set injected = $curplot
 alterparam v1 = 0
 alterparam i1 = 1
@@ -75,7 +59,7 @@ alterparam v2 = 1
 reset
 ac dec 20 0.1 100meg
 let tv = -v(cmo2)/v(cmi2)
-let plant = 0.5*(v(n2p) + v(n2n))/v(cmi2)
+let plant = 0.5*(v(xdut.n2p) + v(xdut.n2n))/v(cmi2)
 set injected = $curplot
 alterparam v2 = 0
 alterparam i2 = 1

@@ -4,7 +4,7 @@
 * The reference current comes from a PMOS of the input type whose gate
 * sits at 5/14 of avdd, so it follows avdd, the PMOS threshold and the
 * mobility exactly as the replica does. vcm is then the input level that
-* puts the replica gate at that same fraction, and stays near 1.5 V.
+* puts the replica gate at that same fraction, near 1.6 V at typical.
 * vbn is not used by this version.
 
 .subckt cm_ref vcm vbp vbn avdd avss
@@ -12,12 +12,12 @@
 * ---------------------------------------------------------------------
 * replica of one input half-circuit
 * ---------------------------------------------------------------------
-XMF  avdd vcm gr avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF  avdd vcm gr avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA  gr gr avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP  dr gr avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMD1 dr dr sd1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2 dr dr sd2 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD3 dr dr sd3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP  dr gr avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMD1 dr dr sd1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMD2 dr dr sd2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMD3 dr dr sd3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRD1 sd1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRD2 sd2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRD3 sd3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
@@ -27,7 +27,7 @@ XRD3 sd3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 * ---------------------------------------------------------------------
 * half a mirror unit feeds two source units, so vbp carries the density
 * of every cell's output source
-XMK  vbp dr sk avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK  vbp dr sk avss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRK  sk avss avss sky130_fd_pr__res_high_po_0p35 l=340
 XMB1 vbp vbp sb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRB1 avdd sb1 avss sky130_fd_pr__res_high_po_0p35 l=690
@@ -52,8 +52,8 @@ XRV12 v11 v12 avss sky130_fd_pr__res_high_po_0p35 l=250
 XRV13 v12 v13 avss sky130_fd_pr__res_high_po_0p35 l=250
 XRV14 v13 avss avss sky130_fd_pr__res_high_po_0p35 l=250
 * a third of the input PMOS, so it carries one mirror unit
-XMR  dq vg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.93 l=4 ad=0.27 as=0.27 pd=2.44 ps=2.44
-XMQ  dq dq sq avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR  dq vg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=3.73 l=16 ad=1.082 as=1.082 pd=8.04 ps=8.04
+XMQ  dq dq sq avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRQ  sq avss avss sky130_fd_pr__res_high_po_0p35 l=170
 
 * ---------------------------------------------------------------------
@@ -62,7 +62,7 @@ XRQ  sq avss avss sky130_fd_pr__res_high_po_0p35 l=170
 * vcm rises while the replica carries more than three reference currents
 XMC  vcm vbp sc avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRC  avdd sc avss sky130_fd_pr__res_high_po_0p35 l=690
-XMS  vcm dq ss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS  vcm dq ss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS  ss avss avss sky130_fd_pr__res_high_po_0p35 l=680
 * dominant pole of the replica loop
 XCC  vcm avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -13,17 +13,17 @@ XMTb  tailb vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 
 
 * Native pairs keep the tails in saturation at vcm 1.35 V, and the source
 * resistors widen the linear range past the 0.25 V swing of each side.
-XMA1  nx outp sa1 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.25 uA/um, gm/ID 6, nvt table tt
+XMA1  nx outp sa1 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.25 uA/um, gm/ID 13 at L=2, nvt table tt
 XMA2  ny vcm  sa2 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1  nx outn sb1 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2  ny vcm  sb2 avss sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRA1  sa1 taila avss sky130_fd_pr__res_high_po_0p35 l=67                                  $ gm R near 1
+XRA1  sa1 taila avss sky130_fd_pr__res_high_po_0p35 l=67                                  $ 70 kOhm, gm R near 2.3
 XRA2  sa2 taila avss sky130_fd_pr__res_high_po_0p35 l=67
 XRB1  sb1 tailb avss sky130_fd_pr__res_high_po_0p35 l=67
 XRB2  sb2 tailb avss sky130_fd_pr__res_high_po_0p35 l=67
 
 * PMOS mirror load, diode on the reference side
-XMPy  ny ny avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.5 uA/um, gm/ID 9, pfet table tt
+XMPy  ny ny avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.5 uA/um, gm/ID 12 at L=1, pfet table tt
 XMPx  nx ny avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---------------------------------------------------------------------

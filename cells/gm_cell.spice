@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------
 * gm_cell.spice  pseudo-differential V-I converter, unit Gm
 * ---------------------------------------------------------------------
-* The output sink is one unit against three in the mirror diode (k = 1/3).
-* The source at each node is one unit on vbp and three on vcmfb, so the
+* The output sink is 1.13 mirror units against three in the diode
+* (k = 0.377), which sets Gm. The source at each node is one unit on vbp
+* and three on vcmfb, each 1.13 times the replica's source unit, so the
 * cmfb settles near the vbp level. Every w and l is in um.
 
 .subckt gm_cell inp inn outp outn vcmfb vbp avdd avss
@@ -10,33 +11,37 @@
 * ---------------------------------------------------------------------
 * attenuators
 * ---------------------------------------------------------------------
-* gm/ID 12 at L=1, nvt table tt, wide for a high follower gm
-XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* gm/ID 1.4 at L=8 and vgs 1.2, nvt table tt, long for a soft diode load
+* gm/ID 25 at 3.1 uA, nvt table tt (weak inversion, L=4); wide to keep
+* the gate level high, which sets the input device headroom
+XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gm/ID 1.7 at vgs 1.2, nvt table tt (L=8 row), long for a soft diode load
 XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------
 * input devices
 * ---------------------------------------------------------------------
-* gm/ID 1.7 at L=4 and vgs 2.1, pfet table tt, 13.7 uA
-XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* gm/ID 1.7 at vgs 2.1 and 12.4 uA, pfet table tt (L=8 row); the large
+* gate area holds down the 1/f noise, and the long channel keeps the
+* current near square law for linearity
+XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side
 * ---------------------------------------------------------------------
-* gm/ID 4.6 at L=4 and vgs 1.2, nfet table tt; 0.8 V across each resistor
-XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 14 at 0.26 uA/um and vgs 1.14, nfet table tt (between the L=2
+* and L=4 rows); 0.7 V across each resistor
+XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
@@ -44,39 +49,39 @@ XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 * ---------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------
-* one mirror unit
-XMKp outp dp skp avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XMKn outn dn skn avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=170
+* 1.13 mirror units, same current density and drop
+XMKp outp dp skp avss sky130_fd_pr__nfet_g5v0d10v5 w=18.08 l=3 ad=5.243 as=5.243 pd=36.74 ps=36.74
+XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=150
+XMKn outn dn skn avss sky130_fd_pr__nfet_g5v0d10v5 w=18.08 l=3 ad=5.243 as=5.243 pd=36.74 ps=36.74
+XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=150
 
 * ---------------------------------------------------------------------
 * output sources
 * ---------------------------------------------------------------------
-* 1.14 uA per unit, near weak inversion for a small vdsat; 0.8 V drops
-XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=690
-XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=690
-XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=690
-XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=690
-XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=690
-XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=690
-XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=690
-XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=690
+* 1.16 uA per unit at gm/ID 10.7, pfet table tt (L=2 row); 0.65 V drops
+XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=611
+XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=611
+XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=611
+XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=611
+XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=611
+XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=611
+XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=611
+XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=611
 
 * ---------------------------------------------------------------------
 * wire load estimates
 * ---------------------------------------------------------------------
-Cwgp gp avss 10f
-Cwgn gn avss 10f
-Cwdp dp avss 15f
-Cwdn dn avss 15f
+Cwgp gp avss 15f
+Cwgn gn avss 15f
+Cwdp dp avss 20f
+Cwdn dn avss 20f
 
 .ends

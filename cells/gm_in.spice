@@ -2,40 +2,44 @@
 * gm_in.spice  pseudo-differential V-I converter, 1.17 times Gm
 * ---------------------------------------------------------------------
 * As gm_cell, with the output sink and source widened and their resistors
-* shortened by 1.17, so k is 0.39 and the drops are unchanged.
+* shortened by a further 1.17, so k is 0.441 and the drops are unchanged.
 
 .subckt gm_in inp inn outp outn vcmfb vbp avdd avss
 
 * ---------------------------------------------------------------------
 * attenuators
 * ---------------------------------------------------------------------
-* gm/ID 12 at L=1, nvt table tt, wide for a high follower gm
-XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* gm/ID 1.4 at L=8 and vgs 1.2, nvt table tt, long for a soft diode load
+* gm/ID 25 at 3.1 uA, nvt table tt (weak inversion, L=4); wide to keep
+* the gate level high, which sets the input device headroom
+XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gm/ID 1.7 at vgs 1.2, nvt table tt (L=8 row), long for a soft diode load
 XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------
 * input devices
 * ---------------------------------------------------------------------
-* gm/ID 1.7 at L=4 and vgs 2.1, pfet table tt, 13.7 uA
-XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* gm/ID 1.7 at vgs 2.1 and 12.4 uA, pfet table tt (L=8 row); the large
+* gate area holds down the 1/f noise, and the long channel keeps the
+* current near square law for linearity
+XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side
 * ---------------------------------------------------------------------
-* gm/ID 4.6 at L=4 and vgs 1.2, nfet table tt; 0.8 V across each resistor
-XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 14 at 0.26 uA/um and vgs 1.14, nfet table tt (between the L=2
+* and L=4 rows); 0.7 V across each resistor
+XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
@@ -43,39 +47,39 @@ XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
 * ---------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------
-* one mirror unit at 1.17 times width and conductance
-XMKp outp dp skp avss sky130_fd_pr__nfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=145
-XMKn outn dn skn avss sky130_fd_pr__nfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=145
+* 1.32 mirror units, same current density and drop
+XMKp outp dp skp avss sky130_fd_pr__nfet_g5v0d10v5 w=21.15 l=3 ad=6.133 as=6.133 pd=42.88 ps=42.88
+XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=129
+XMKn outn dn skn avss sky130_fd_pr__nfet_g5v0d10v5 w=21.15 l=3 ad=6.133 as=6.133 pd=42.88 ps=42.88
+XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=129
 
 * ---------------------------------------------------------------------
 * output sources
 * ---------------------------------------------------------------------
-* 1.17 times the unit-cell source, same current density and drops
-XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=590
-XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=590
-XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=590
-XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=590
-XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=590
-XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=590
-XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=590
-XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.68 l=2 ad=1.357 as=1.357 pd=9.94 ps=9.94
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=590
+* 1.17 times the gm_cell source, same current density and drops
+XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=522
+XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=522
+XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=522
+XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=522
+XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=522
+XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=522
+XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=522
+XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=522
 
 * ---------------------------------------------------------------------
 * wire load estimates
 * ---------------------------------------------------------------------
-Cwgp gp avss 10f
-Cwgn gn avss 10f
-Cwdp dp avss 15f
-Cwdn dn avss 15f
+Cwgp gp avss 15f
+Cwgn gn avss 15f
+Cwdp dp avss 20f
+Cwdn dn avss 20f
 
 .ends

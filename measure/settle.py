@@ -80,12 +80,18 @@ def main(argv=None):
                     "COL out of band at end'. COL is a name from --columns "
                     "(or from the wr_vecnames header), or a value column "
                     "number from 0 in the order of the wrdata call.")
-    parser.add_argument("path", help="wrdata file of the transient")
+    parser.add_argument("path", nargs="+",
+                        help="wrdata file of the transient; several files "
+                             "(one --event each, same columns) print each "
+                             "figure and the worst under --name")
     parser.add_argument("--columns", nargs="+", metavar="NAME",
                         help="names of the time column and of each value "
                              "column, in order")
-    parser.add_argument("--event", type=float, required=True,
-                        help="event time, s")
+    parser.add_argument("--event", type=float, action="append",
+                        required=True, help="event time, s (one per file)")
+    parser.add_argument("--labels", nargs="+", metavar="LABEL",
+                        help="names of the files' figures (default 1, 2, "
+                             "...), printed as NAME_LABEL")
     parser.add_argument("--band", nargs=3, action="append", default=[],
                         metavar=("COL", "REF", "TOL"),
                         help="COL within TOL of column REF, or of the "
@@ -96,7 +102,33 @@ def main(argv=None):
     parser.add_argument("--name", default="settle_us")
     args = parser.parse_args(argv)
 
-    record = read_wrdata(args.path)
+    if len(args.event) != len(args.path):
+        raise MeasureError(f"{len(args.path)} files need as many --event, "
+                           f"{len(args.event)} given")
+    labels = args.labels or [str(i + 1) for i in range(len(args.path))]
+    if len(labels) != len(args.path):
+        raise MeasureError(f"{len(args.path)} files need as many --labels, "
+                           f"{len(labels)} given")
+
+    results = [settle_record(path, event, args)
+               for path, event in zip(args.path, args.event)]
+    if len(results) == 1:
+        seconds, unsettled = results[0]
+        print_figure(args.name, seconds * 1e6)
+        for label in unsettled:
+            print(f"{args.name}_unsettled: {label} out of band at end")
+        return
+
+    for label, (seconds, unsettled) in zip(labels, results):
+        print_figure(f"{args.name}_{label}", seconds * 1e6)
+        for column in unsettled:
+            print(f"{args.name}_{label}_unsettled: {column} out of band at end")
+    print_figure(args.name, max(seconds for seconds, _ in results) * 1e6)
+
+
+def settle_record(path, event, args):
+    """Settling of one file against the bands and windows of args."""
+    record = read_wrdata(path)
     if args.columns:
         if len(args.columns) != record.count + 1:
             raise MeasureError(
@@ -129,11 +161,7 @@ def main(argv=None):
     for column, low, high in args.window:
         conditions.append(window(column, signal(column), number(low),
                                  number(high)))
-
-    seconds, unsettled = settle(record.scale, args.event, conditions)
-    print_figure(args.name, seconds * 1e6)
-    for label in unsettled:
-        print(f"{args.name}_unsettled: {label} out of band at end")
+    return settle(record.scale, event, conditions)
 
 
 if __name__ == "__main__":

@@ -175,3 +175,53 @@ def test_cli_garbled_line(tmp_path):
     result = cli(path, "--event", EVENT, "--band", 0, 1, 0.01)
     assert result.returncode != 0
     assert ":2001:" in result.stderr
+
+
+# ---------------------------------------------------------------------
+# Several records, worst under one name
+# ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("taus", [(1, 3), (3, 1)])
+def test_cli_worst_of_records_both_orders(tmp_path, taus):
+    paths = [write_record(tmp_path / f"run{i}.txt", step(tau * TAU))
+             for i, tau in enumerate(taus)]
+    result = cli(*paths, "--event", EVENT, "--event", EVENT,
+                 "--labels", "first", "second", "--window", 0, 0.99, 1.01)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["settle_us_first"]) == pytest.approx(
+        taus[0] * ONE_PERCENT, rel=2e-3)
+    assert float(values["settle_us_second"]) == pytest.approx(
+        taus[1] * ONE_PERCENT, rel=2e-3)
+    assert float(values["settle_us"]) == pytest.approx(
+        3 * ONE_PERCENT, rel=2e-3)
+
+
+def test_cli_records_each_with_own_event(tmp_path):
+    early = write_record(tmp_path / "early.txt", step(TAU, event=5e-6))
+    late = write_record(tmp_path / "late.txt", step(TAU, event=20e-6))
+    result = cli(early, late, "--event", 5e-6, "--event", 20e-6,
+                 "--window", 0, 0.99, 1.01)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["settle_us"]) == pytest.approx(ONE_PERCENT, rel=2e-3)
+
+
+def test_cli_record_unsettled_among_several(tmp_path):
+    good = write_record(tmp_path / "good.txt", step(TAU))
+    stuck = write_record(tmp_path / "stuck.txt", step(TAU, final=0.5))
+    result = cli(good, stuck, "--event", EVENT, "--event", EVENT,
+                 "--labels", "ramp", "overload", "--window", 0, 0.99, 1.01)
+    assert result.returncode == 0, result.stderr
+    assert "settle_us_overload_unsettled: 0 out of band at end" in \
+        result.stdout.splitlines()
+    values = dict(line.split(" = ") for line in result.stdout.splitlines()
+                  if " = " in line)
+    assert float(values["settle_us"]) == pytest.approx(30.0)
+
+
+def test_cli_event_count_must_match(tmp_path):
+    path = write_record(tmp_path / "tran.txt", step(TAU))
+    result = cli(path, path, "--event", EVENT, "--window", 0, 0.99, 1.01)
+    assert result.returncode == 1
+    assert "as many --event" in result.stderr
