@@ -2,9 +2,9 @@
 * cm_ref.spice  input half-circuit replica, vcm and vbp
 * ---------------------------------------------------------------------
 * The reference current comes from a PMOS of the input type whose gate
-* sits at 5/14 of avdd, so it follows avdd, the PMOS threshold and the
+* sits at 0.354 of avdd, so it follows avdd, the PMOS threshold and the
 * mobility exactly as the replica does. vcm is then the input level that
-* puts the replica gate at that same fraction, near 1.6 V at typical.
+* puts the replica gate at that same fraction, near 1.58 V at typical.
 * vbn is not used by this version.
 
 .subckt cm_ref vcm vbp vbn avdd avss
@@ -37,7 +37,11 @@ XRB2 avdd sb2 avss sky130_fd_pr__res_high_po_0p35 l=690
 * ---------------------------------------------------------------------
 * reference current
 * ---------------------------------------------------------------------
-XRV1  avdd v1 avss sky130_fd_pr__res_high_po_0p35 l=250
+* The short top resistor trims the fraction from 5/14. It holds vcm
+* near 1.64 V at ff, 3.6 V, 85 C, below the 1.65 V limit of its window,
+* where the input devices still need every millivolt of gate level.
+XRV0  avdd v0 avss sky130_fd_pr__res_high_po_0p35 l=30
+XRV1  v0 v1 avss sky130_fd_pr__res_high_po_0p35 l=250
 XRV2  v1 v2 avss sky130_fd_pr__res_high_po_0p35 l=250
 XRV3  v2 v3 avss sky130_fd_pr__res_high_po_0p35 l=250
 XRV4  v3 v4 avss sky130_fd_pr__res_high_po_0p35 l=250
