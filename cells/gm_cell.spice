@@ -11,19 +11,21 @@
 * ---------------------------------------------------------------------
 * attenuators
 * ---------------------------------------------------------------------
-* gm/ID 25 at 3.1 uA, nvt table tt (weak inversion, L=4); wide to keep
-* the gate level high, which sets the input device headroom
+* gm/ID 23 at 0.078 uA/um and vgs 0.17, nvt table tt (L=4 row); wide,
+* in weak inversion, to keep the gate level high, which sets the input
+* device headroom
 XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* gm/ID 1.7 at vgs 1.2, nvt table tt (L=8 row), long for a soft diode load
+* gm/ID 1.66 at 3.1 uA/um and vgs 1.15, nvt table tt (L=20 row), long
+* for a soft diode load
 XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------
 * input devices
 * ---------------------------------------------------------------------
-* gm/ID 1.7 at vgs 2.1 and 12.4 uA, pfet table tt (L=8 row); the large
-* gate area holds down the 1/f noise, and the long channel keeps the
+* gm/ID 1.67 at vgs 2.1 and 1.09 uA/um, pfet table tt (L=16 row); the
+* large gate area holds down the 1/f noise, and the long channel keeps the
 * current near square law for linearity
 XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
 XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
@@ -31,8 +33,8 @@ XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side
 * ---------------------------------------------------------------------
-* gm/ID 14 at 0.26 uA/um and vgs 1.14, nfet table tt (between the L=2
-* and L=4 rows); 0.7 V across each resistor
+* gm/ID 12.9 at 0.28 uA/um, nfet table tt (L=3 row, VSB 0; the source
+* drop lifts vgs to 1.14 V in place); 0.7 V across each resistor
 XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -1,10 +1,12 @@
 * ---------------------------------------------------------------------
 * trim_cap.spice  3-bit geometric capacitor bank, one side
 * ---------------------------------------------------------------------
-* The node capacitance is 3.04 pF x 1.18^code, counting about 0.19 pF of
-* device and wire load at the node, so each code moves the cut-off by the
-* same ratio. Seven increments are switched in by a thermometer decoder,
-* which keeps the steps monotonic whatever the mismatch of the plates.
+* The node capacitance is 3.04 pF x 1.18^code, so each code moves the
+* cut-off by the same ratio. It is made of 2.85 pF of fixed MIM, an
+* estimated 0.19 pF of device and wire load at the node, and seven
+* increments of 3.04 pF x (1.18^k - 1.18^(k-1)). A thermometer decoder
+* switches the increments in, which keeps the steps monotonic whatever the
+* mismatch of the plates.
 * MIM side s for C: C = 2 fF/um2 (s + 0.15)^2.
 
 .subckt trim_cap top t0 t1 t2 avdd avss

@@ -14,11 +14,13 @@ import numpy as np
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
-# name, polarity, lengths (um)
+# name, polarity, lengths (um), first |VGS| (V)
+# The native device is swept from below zero, since its followers run in
+# weak inversion near VGS = 0.
 DEVICES = [
-    ("nfet_g5v0d10v5", +1, [0.5, 1, 2, 3, 4, 8]),
-    ("pfet_g5v0d10v5", -1, [0.5, 1, 2, 4, 8, 16, 20]),
-    ("nfet_05v0_nvt", +1, [0.9, 1, 2, 4, 8, 20]),
+    ("nfet_g5v0d10v5", +1, [0.5, 1, 2, 3, 4, 8], 0.2),
+    ("pfet_g5v0d10v5", -1, [0.5, 1, 2, 4, 8, 16, 20], 0.2),
+    ("nfet_05v0_nvt", +1, [0.9, 1, 2, 4, 8, 20], -0.3),
 ]
 
 # name, process, temperature
@@ -31,7 +33,7 @@ VGS_MAX = 3.3
 COLUMNS = ["l_um", "vgs", "id_ua_per_um", "gm_id", "gm_gds", "vth", "vdsat", "ft_mhz"]
 
 
-def deck(device, polarity, length, process, temp, raw):
+def deck(device, polarity, length, first, process, temp, raw):
     sign = "" if polarity > 0 else "-"
     name = f"m.xm1.msky130_fd_pr__{device}"
     vgs_stop = VGS_MAX * polarity
@@ -47,7 +49,7 @@ XM1 d g 0 0 sky130_fd_pr__{device} w={WIDTH_UM} l={length}
 .control
 set filetype=ascii
 save i(vd) @{name}[gm] @{name}[gds] @{name}[vth] @{name}[vdsat] @{name}[cgg]
-dc vg 0 {vgs_stop} {step}
+dc vg {first * polarity} {vgs_stop} {step}
 write {raw} i(vd) @{name}[gm] @{name}[gds] @{name}[vth] @{name}[vdsat] @{name}[cgg]
 .endc
 .end
@@ -81,24 +83,24 @@ def read_ascii_raw(path):
     return data
 
 
-def sweep(device, polarity, length, process, temp, workdir):
+def sweep(device, polarity, length, first, process, temp, workdir):
     stem = f"{device}_{process}_{temp}_{length}"
     raw = os.path.join(workdir, stem + ".raw")
     path = os.path.join(workdir, stem + ".sp")
     with open(path, "w") as handle:
-        handle.write(deck(device, polarity, length, process, temp, raw))
+        handle.write(deck(device, polarity, length, first, process, temp, raw))
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=workdir)
     if result.returncode != 0 or not os.path.exists(raw):
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise RuntimeError(f"ngspice failed for {device} L={length} {process}")
     data = read_ascii_raw(raw)
     os.remove(raw)
-    vgs = np.abs(data[:, 0])
+    vgs = data[:, 0] * polarity
     current = np.abs(data[:, 1])
     gm, gds, vth, vdsat, cgg = (np.abs(data[:, k]) for k in range(2, 7))
     rows = []
     for k in range(len(vgs)):
-        if current[k] < 1e-12 or vgs[k] < 0.2:
+        if current[k] < 1e-12 or vgs[k] < first - 1e-9:
             continue
         rows.append([
             length,
@@ -122,10 +124,11 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     with tempfile.TemporaryDirectory() as workdir, \
             ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for device, polarity, lengths in DEVICES:
+        for device, polarity, lengths, first in DEVICES:
             for corner, process, temp in CORNERS:
-                sweeps = [pool.submit(sweep, device, polarity, length, process,
-                                      temp, workdir) for length in lengths]
+                sweeps = [pool.submit(sweep, device, polarity, length, first,
+                                      process, temp, workdir)
+                          for length in lengths]
                 rows = [row for job in sweeps for row in job.result()]
                 target = os.path.join(args.out, f"gmid_{device}_{corner}.csv")
                 with open(target, "w") as handle:
