@@ -8,6 +8,8 @@
 *            event at the end of the burst
 *   high     the driver holds both inputs at avdd through a 10 us ramp
 *            and returns them to vcm at 30 us, the event
+*   full     a DC input of 0.4 V differential through a 10 us ramp,
+*            event at 95 % of avdd
 * Final values are defined apart from the record, so a latched state
 * cannot pass as settled: each node common mode against vcm, vcm in its
 * window, the bias currents of bias_core and cm_ref against their value
@@ -17,14 +19,14 @@
 
 .include filter_open.spice
 
-.param v0=0 ramp=10u aover=0 h0=0 release=30u
+.param v0=0 ramp=10u aover=0 adc=0 h0=0 release=30u
 
 Vdd  avdd 0 dc {vdd} pwl(0 {v0*vdd} {ramp} {vdd})
 Vtb  avdd vddbias 0
 Vtr  avdd vddref  0
 
 * driver: burst on sig, inputs held at avdd while hold is 1
-Bsig  sig  0 v = {aover}*sin(2*pi*50k*(time - 10u))*(time >= 10u)*(time < 50u)
+Bsig  sig  0 v = {adc} + {aover}*sin(2*pi*50k*(time - 10u))*(time >= 10u)*(time < 50u)
 Vhold hold 0 pwl(0 {h0} {release} {h0} {release + 1u} 0)
 Bdp drvp 0 v = v(hold)*v(avdd) + (1 - v(hold))*(v(vcm) + 0.5*v(sig))
 Bdn drvn 0 v = v(hold)*v(avdd) + (1 - v(hold))*(v(vcm) - 0.5*v(sig))
@@ -42,24 +44,27 @@ set wr_singlescale
 let ibias_typ = 20.7e-6
 let iref_typ = 23.6e-6
 
-* per run: supply start (share of vdd), ramp, burst, hold, time step,
-* stop, and the instant of the reference currents
-compose start   values 0     0      1      0
-compose ramp    values 10e-6 1e-3   1e-6   10e-6
-compose burst   values 0     0      1      0
-compose held    values 0     0      0      1
-compose tstep   values 5e-9  50e-9  5e-9   5e-9
-compose tstop   values 60e-6 1.05e-3 100e-6 80e-6
-compose tref    values 59.9e-6 1.0499e-3 9e-6 79.9e-6
+* per run: supply start (share of vdd), ramp, burst, DC input, hold,
+* time step, stop, and the instant of the reference currents
+compose start   values 0       0         1      0       0
+compose ramp    values 10e-6   1e-3      1e-6   10e-6   10e-6
+compose burst   values 0       0         1      0       0
+compose dcin    values 0       0         0      0       0.4
+compose held    values 0       0         0      1       0
+compose tstep   values 5e-9    50e-9     5e-9   5e-9    5e-9
+compose tstop   values 60e-6   1.05e-3   100e-6 80e-6   60e-6
+compose tref    values 59.9e-6 1.0499e-3 9e-6   79.9e-6 59.9e-6
 
 let k = 0
-foreach run fast slow overload high
+foreach run fast slow overload high full
   let value = start[k]
   alterparam v0 = $&value
   let value = ramp[k]
   alterparam ramp = $&value
   let value = burst[k]
   alterparam aover = $&value
+  let value = dcin[k]
+  alterparam adc = $&value
   let value = held[k]
   alterparam h0 = $&value
   reset
