@@ -125,9 +125,9 @@ on the first-cut schematic.
        a small part of the source cannot pull the nodes down.
      - Three of the four source units of every transconductor are on the
        cmfb output, so the loops control 75 % of the source.
-     - startup bench, run "high" (inputs at avdd through the ramp,
-       released at 30 us): both node common modes reach vcm within
-       1.8 us at tt and ss_cold
+     - row startup_inputs_high (inputs at avdd through the ramp,
+       released at 30 us): settled in 1.7, 1.8 and 1.6 us at tt, ss_cold
+       and ff_hot
    * - S2
      - fails a row
      - Gm follows mobility times overdrive, so at ss, 3.0 V, 85 C it falls
@@ -136,8 +136,9 @@ on the first-cut schematic.
      - The reference current follows avdd to hold vcm, and the trim bank
        is geometric, 3.04 pF times 1.18 to the code, covering Gm from
        0.61 to 1.94 times nominal.
-     - trim bench at every corner; cell bench at the crossings gave Gm
-       of 0.72 and 1.51 times nominal (run outside CI)
+     - rows f3db_trimmed_hot_low and f3db_trimmed_cold_high: the trim
+       search reaches 187 kHz at ss, 3.0 V, 85 C, 188 kHz at ff, 3.0 V,
+       85 C and 217 kHz at ff, 3.6 V, -40 C
    * - S3
      - wrong figure
      - A startup bench that takes the end of the record as the final
@@ -173,10 +174,10 @@ come from its own single-device decks, not from the project's cells.
        avdd, so at ff, 3.6 V, -40 C it is 1.43 to 1.51 times typical and
        the untrimmed cut-off reaches 286 to 341 kHz; at ss, 3.0 V, 85 C
        it falls to 127 kHz.
-     - Open. The cell bench confirms 1.51 and 0.72 times nominal Gm at
-       these crossings. A reference whose overdrive, not its gate
-       voltage, follows avdd is the candidate fix.
-     - crossing runs (outside CI); listed in signoff/pending
+     - The geometric trim absorbs the spread: the trim search reaches
+       187 to 217 kHz at the three crossings. The untrimmed cut-off there
+       is outside the locked corners and has no row.
+     - rows f3db_trimmed_hot_low and f3db_trimmed_cold_high
    * - R2
      - fails a row
      - At the hot, low-supply crossing the trim picks 3.4 to 4.0 pF and
@@ -188,24 +189,27 @@ come from its own single-device decks, not from the project's cells.
      - At ff, 3.6 V, -40 C the mirror drop grows faster than the room
        above it, so the input stack leaves saturation and the deviation
        from linearity exceeds 2 %.
-     - Open. The cell bench shows 5.85 % deviation and a saturation margin
-       of -0.13 V at that crossing.
+     - Open. The cell bench shows 9.05 % deviation and a saturation margin
+       of -0.19 V at that crossing; freeing headroom in the mirror (a
+       native mirror device) is the candidate fix.
      - linearity and cell benches at the crossing (outside CI)
    * - R4
      - weakens margin
      - The replica moves vcm by 0.28 to 0.31 V over the supply range, so
        one end of the range leaves the 1.35 to 1.65 V window.
-     - Open. The cell bench gives vcm of 1.654 V at ff_hot and 1.744 V at
-       ff, 3.6 V, -40 C.
+     - Partly fixed. The divider fraction was trimmed to 0.354, which
+       brings vcm to 1.640 V at ff_hot; at ff, 3.6 V, -40 C it is still
+       1.706 V. A divider that tracks the threshold met the window
+       everywhere but cost 15 uVrms of noise at ff_hot, so it was not
+       kept.
      - cell and refloop benches print vcm
    * - R5
      - weakens margin
      - With gm1's input held 0.2 V above vcm, its sink falls below the
        replica-biased source units and node 1 could stay high.
-     - The startup bench's "high" run holds the inputs at avdd, a harder
-       case, and recovers at tt and ss_cold. A DC full-scale input
-       during start-up is not run yet.
-     - startup bench
+     - A start-up run with a DC input of 0.4 V differential was added.
+       It settles in 4.2, 6.6 and 2.3 us at tt, ss_cold and ff_hot.
+     - row startup_full_scale
    * - R6
      - weakens margin
      - Wide degeneration resistors in the source units add a zero inside

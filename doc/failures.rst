@@ -45,18 +45,39 @@ same way. Both decks now write ``{$run}`` and ``{$cell}.{$dev}``.
 5 Slow supply ramp outlasts the start-up limit
 ==============================================
 
-With the 1 ms ramp the startup bench gives 34 us at tt and 37 us at ss_cold
-against 20 us. The cm_ref reference current follows avdd by design, with
-about 3.5 times the relative change of the supply, so it is still moving
-while avdd covers its last 5 % in the 50 us after the 95 % point. The fast
-ramp, the overload and the held-high inputs settle in 6.3 us or less. The
-row stays pending. A reference with a weaker supply dependence inside the
-vcm window is the open fix.
+With the 1 ms ramp the startup bench gives 33.8 us at tt, 37.2 us at
+ss_cold and 31.1 us at ff_hot against 20 us. The cm_ref reference current
+follows avdd by design, with about three times the relative change of the
+supply, so it is still moving while avdd covers its last 5 % in the 50 us
+after the 95 % point. The node common modes and the bias_core current
+settle within the limit, and the fast ramp, the overload, the held-high
+inputs and the full-scale input settle in 6.6 us or less.
+
+Three references were tried:
+
+1. PMOS gate at 5/14 of avdd: 33.8 us at tt, 37.3 us at ss_cold, and at
+   ff_hot vcm sat at 1.654 V, outside its window, so no run settled.
+2. The same with the fraction trimmed to 0.354: 31.1 to 37.2 us over the
+   three corners, vcm 1.640 V at ff_hot.
+3. A divider ending on a native diode, so that the reference tracks the
+   threshold, with a second attenuator copy as the reference branch:
+   29.7 to 35.3 us.
+
+The window of 1.35 to 1.65 V allows vcm to rise by at most about 0.43 V
+per volt of avdd with margin, which leaves the reference current a
+relative supply sensitivity near 2.9. Settling within 5 % in 20 us after
+the 95 % point of a 1 ms ramp needs a sensitivity below about 1.6. The row
+is therefore out of reach with a reference that follows avdd, and it stays
+pending with its best figure.
 
 6 Reference follows avdd too strongly at the crossings
 ======================================================
 
-At ff, 3.6 V, -40 C the cell bench gives vcm of 1.744 V, Gm 1.51 times
-nominal, a saturation margin of -0.13 V and 5.85 % deviation from
+At ff, 3.6 V, -40 C the cell bench gives vcm of 1.706 V, Gm 1.52 times
+nominal, a saturation margin of -0.19 V and 9.05 % deviation from
 linearity. The reference PMOS has its gate at a fixed fraction of avdd, so
-its overdrive grows with avdd and with a falling threshold. Not fixed yet.
+its overdrive grows with avdd and with a falling threshold, and the input
+stack (PMOS, mirror diode and its resistor) has no room left at 3.6 V.
+Reference 3 above held vcm inside its window at every corner and crossing
+with the mirror resistors shortened, but raised the noise at ff_hot from
+148 to 162 uVrms, so it was not kept. Not fixed yet.
