@@ -49,17 +49,61 @@ down from avdd.
 ## 2 Results
 
 The figures below come from the schematic, with junction areas and
-estimated wire loads, in the CI run of `signoff run
-signoff/clarion_biquad.toml` (`.ci/run`). No block is drawn yet. The supply
+estimated wire loads, in the CI run (`.ci/run`) of 2026-12-24, which ran
+`signoff run signoff/clarion_biquad.toml` in 4 min 38 s on 8 cores and
+ended SIGNOFF OPEN. No block is drawn yet. The supply
 current is specified at typical only, and the alias rejection is judged at
 typical because the untrimmed corners move the cut-off.
 
-RESULTS_TABLE
+The rows of the specification and the project's own rows are listed in
+the next table. Crossing rows run at ss and ff at 3.0 V, 85 C and at ff at
+3.6 V, -40 C, and their figures stand in the column of the corner whose
+transistors they use.
 
-The cell bench of the same CI run gives the figures of one gm_cell that no
-row judges.
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| thd (dBc) | at most -40 | -52.0 | -57.2 | -44.7 | met |
+| thd_mismatch (dBc) | at most -40 | -53.8 to -46.5, 10 samples | | | met |
+| deviation (%) | at most 2.0 | 0.65 | 0.43 | 1.61 | met |
+| f3db_untrimmed (kHz) | 140 to 280 | 212.4 | 182.4 | 244.5 | met |
+| f3db_trimmed (kHz) | 180 to 220 | 212.4 | 217.1 | 205.9 | met |
+| noise (uVrms) | at most 150 | 133.5 | 116.4 | 147.7 | met |
+| cm_pm_int1 (deg) | at least 55 | 73.2 | 72.6 | 73.4 | met |
+| cm_pm_int2 (deg) | at least 55 | 68.5 | 67.4 | 69.0 | met |
+| supply_current (uA) | at most 350 | 272.3 | | | met |
+| model_thd_error (dB) | at most 3 | | | | pending, no model yet |
+| buffer_rout (kOhm) | at most 27 | 4.74 | 5.39 | 4.15 | met |
+| passband_gain (dB) | -1.0 to 1.0 | -0.01 | -0.11 | -0.01 | met |
+| alias_rejection (dB) | at least 20 | 24.8 | | | met |
+| cm_loopgain_int1 (V/V) | at least 5 | 9515 | 16677 | 5564 | met |
+| cm_loopgain_int2 (V/V) | at least 5 | 6.8e5 | 5.7e5 | 3.2e5 | met |
+| ref_loop_pm (deg) | at least 45 | 84.6 | 85.5 | 84.5 | met |
+| bias_startup (us) | at most 20 | 33.8 | 37.2 | 31.1 | missed, pending |
+| thd_stretch (dBc) | at most -50 | -52.0 | | | met (stretch) |
+| offset_sigma (mV) | at most 5 | 10.8, sigma of 30 samples | | | missed (stretch) |
+| startup_inputs_high (us) | at most 20 | 1.75 | 1.83 | 1.61 | met |
+| startup_full_scale (us) | at most 20 | 4.18 | 6.60 | 2.27 | met |
+| f3db_trimmed_hot_low (kHz) | 180 to 220 | | 187.5 | 188.1 | met |
+| f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 217.0 | met |
 
-CELL_TABLE
+The cell and supply benches of the same CI run give the figures that no row
+judges, listed in the next table.
+
+| Figure | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|
+| Gm (uS) | 6.37 | 6.20 | 6.51 | 6.3 |
+| excess noise factor F | 2.72 | 2.58 | 2.92 | below 2.2 at 85 C |
+| 1/f corner (kHz) | 2.59 | 2.25 | 2.96 | below 1 |
+| mirror pole (MHz) | 4.44 | 4.19 | 4.71 | above 4 |
+| vcm (V) | 1.577 | 1.510 | 1.640 | 1.35 to 1.65 |
+| current, both halves (uA) | 40.6 | 28.1 | 53.6 | |
+| least saturation margin in the chain at full scale (V) | 0.065 | 0.240 | -0.048 | 0.15 to spare |
+
+The last line comes from the supply bench, which tracks |vds| - |vdsat| of
+every signal device through full-scale transients at 50 and 200 kHz. The
+noise of the sampler's clocked switching is not simulated, because ngspice
+has no periodic noise analysis, so the noise row is the continuous-time
+path into the SAR capacitors with the switch in track.
 
 Every open item, with its measured figure and its reason, is listed in
 `signoff/pending`, which CI prints. The main ones are the start-up row,
