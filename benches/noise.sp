@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------
 * Sampling switch held in track, so the noise is that of the
 * continuous-time path into the SAR capacitors. The clocked noise of
-* the sampler is not simulated. onoise_total is in volts rms, since
+* the sampler is not simulated. The kit gives the fully-on trim and
+* sampling switches less than their thermal noise (test_noise_models.py),
+* so the figure reads slightly low. onoise_total is in volts rms, since
 * sqrnoise is not set.
 
 .include chain.spice
