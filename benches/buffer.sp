@@ -1,4 +1,3 @@
-* buffer testbench
 * ---------------------------------------------------------------------
 * buffer.sp  out_buffer output resistance and follower gain
 * ---------------------------------------------------------------------
