@@ -8,8 +8,11 @@ Clarion-biquad design review
 The plan was broken by working concrete cases through it before design
 work started, and again after the architecture changed. Each row below
 gives the failing case, its severity, the fix taken (or the reason for
-none) and the bench or test that now covers it. Figures quoted in the
-status column come from the schematic, in the runs named there.
+none) and the bench or test that now covers it. Figures at tt, ss_cold
+and ff_hot come from the schematic in the CI run of 2026-12-24
+(``.ci/run``). Figures at the supply and temperature crossings, and those
+of references that were tried and not kept, come from ``signoff sim``
+runs of the named bench on the schematic, made outside CI.
 
 2 Review of the first plan
 ==========================

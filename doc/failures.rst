@@ -3,7 +3,10 @@ Design failures met
 =======================
 
 Each entry gives what failed, its cause and the fix. Figures are from the
-schematic, in the named bench and corner.
+schematic, in ``signoff sim`` runs of the named bench and corner made while
+designing. The final figures of entries 2 and 5 at tt, ss_cold and ff_hot
+are those of the CI run of 2026-12-24 (``.ci/run``), as is the resized
+cell of entry 1.
 
 1 Noise figure read as 13.7 mVrms
 =================================
@@ -11,7 +14,7 @@ schematic, in the named bench and corner.
 The first noise bench printed 13 712 uVrms at tt. ngspice reports
 ``onoise_total`` in volts rms unless ``sqrnoise`` is set, and the deck took
 its square root a second time. The bench now prints ``onoise_total``
-directly (188 uVrms with the first-cut cells, 134 uVrms with the resized
+directly (188 uVrms with the first-cut cells, 133.5 uVrms with the resized
 ones, both at tt).
 
 2 First-cut transconductor too noisy and not linear enough
@@ -23,8 +26,8 @@ The first gm_cell gave Gm of 5.6 uS, an excess noise factor F of 3.5 and a
 the ends of the input swing, which gave 4.9 % deviation from linearity.
 The follower was widened to 40/4, the input PMOS lengthened to 11.2/16 and
 the mirror unit made 16/3, with the sinks and sources rescaled to hold Gm.
-The cell now gives 6.33 uS, F of 2.73 and a 1/f corner of 2.6 kHz, and the
-chain -53.6 dBc (thd, tt). F and the 1/f corner still miss their budgets
+The cell now gives 6.37 uS, F of 2.72 and a 1/f corner of 2.6 kHz, and the
+chain -52.0 dBc (thd, tt). F and the 1/f corner still miss their budgets
 of 2.2 and 1 kHz, so this entry stays open.
 
 3 Loop margin refused on a sweep that started too high

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -39,26 +40,20 @@ def figures(output):
                                 output.splitlines())}
 
 
-def test_gain_and_rejection(tmp_path):
-    # half the drive in band, a tenth of that folded: -6.02 and 20 dB
-    write_record(tmp_path / "inband.txt", TONE, 0.2)
-    write_record(tmp_path / "folded.txt", ALIAS, 0.02)
+# in-band and folded amplitudes, expected gain and rejection in dB: half
+# the drive and a tenth of that folded, then the two swapped
+@pytest.mark.parametrize("inband, folded, gain, rejection", [
+    (0.2, 0.02, -6.0206, 20.0),
+    (0.02, 0.2, -26.0206, -20.0),
+])
+def test_gain_and_rejection(tmp_path, inband, folded, gain, rejection):
+    write_record(tmp_path / "inband.txt", TONE, inband)
+    write_record(tmp_path / "folded.txt", ALIAS, folded)
     result = cli(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert abs(values["gain_db"] + 6.0206) < 0.01
-    assert abs(values["alias_rejection_db"] - 20.0) < 0.01
-
-
-def test_rejection_sign_follows_the_records(tmp_path):
-    # a folded tone larger than the in-band one is negative rejection
-    write_record(tmp_path / "inband.txt", TONE, 0.02)
-    write_record(tmp_path / "folded.txt", ALIAS, 0.2)
-    result = cli(tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
-    assert abs(values["alias_rejection_db"] + 20.0) < 0.01
-    assert abs(values["gain_db"] + 26.0206) < 0.01
+    assert abs(values["gain_db"] - gain) < 0.01
+    assert abs(values["alias_rejection_db"] - rejection) < 0.01
 
 
 def test_folded_tone_is_read_at_its_alias(tmp_path):
