@@ -37,9 +37,4 @@ XRZa  nx  nz1 avss sky130_fd_pr__res_high_po_0p35 l=105
 XRZb  nz1 nz2 avss sky130_fd_pr__res_high_po_0p35 l=105
 XCC   nz2 vcmfb sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* wire load estimates
-Cwnx  nx    avss 10f
-Cwny  ny    avss 10f
-Cwout vcmfb avss 20f
-
 .ends

@@ -78,12 +78,4 @@ XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=611
 XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4.52 l=2 ad=1.311 as=1.311 pd=9.62 ps=9.62
 XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=611
 
-* ---------------------------------------------------------------------
-* wire load estimates
-* ---------------------------------------------------------------------
-Cwgp gp avss 15f
-Cwgn gn avss 15f
-Cwdp dp avss 20f
-Cwdn dn avss 20f
-
 .ends
