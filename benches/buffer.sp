@@ -8,7 +8,7 @@
 Vdd     avdd   0 {vdd}
 Vsample sample 0 {vdd}
 Xbias vbn avdd 0 bias_core
-Xref  vcm vbp vbn avdd 0 cm_ref
+Xref  vcm vcm vbp avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * inputs around vcm, through kit resistors

@@ -14,7 +14,7 @@
 
 * bias and common-mode reference
 Xbias vbn vddbias avss bias_core
-Xref  vcm vbp vbn vddref avss cm_ref
+Xref  vcm vcm vbp vddref avss cm_ref
 
 * two-integrator loop
 Xint1 inp inn n2p n2n n1p n1n vcm vbp vbn trim0 trim1 trim2 cmo1 cmi1 avdd avss integ1

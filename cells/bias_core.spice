@@ -4,24 +4,19 @@
 
 .subckt bias_core vbn avdd avss
 
-* reference diode, two unit devices at 5 uA each
+* reference diode, one unit device at 5 uA
 XMN1a vbn vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 4.1 at L=4, nfet table tt
-XMN1b vbn vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degenerated side, four times the diode
 XMN2a vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.25 uA/um, gm/ID 7 at L=4, nfet table tt
 XMN2b vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2c vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2d vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2e vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2f vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2g vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2h vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS   nsrc avss avss sky130_fd_pr__res_high_po_0p35 l=17                                        $ dVGS near 0.22 V at 10 uA
+XRS   nsrc avss avss sky130_fd_pr__res_high_po_0p35 l=34                                        $ dVGS near 0.22 V at 5 uA
 
 * PMOS mirror, 1:1
-XMP1  vbn vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1.25 uA/um, VSG 1.55 at L=4, pfet table tt
-XMP2  vp  vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1  vbn vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.25 uA/um, VSG 1.55 at L=4, pfet table tt
+XMP2  vp  vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
 * The pull-up is kept below 1.5 uA, so the sense device (one unit copy)

@@ -6,7 +6,7 @@
 
 * bias and common-mode reference
 Xbias vbn avdd avss bias_core
-Xref  vcm vbp vbn avdd avss cm_ref
+Xref  vcm vcm vbp avdd avss cm_ref
 
 * two-integrator loop
 Xint1 inp inn n2p n2n n1p n1n vcm vbp vbn trim0 trim1 trim2 cm1 cm1 avdd avss integ1

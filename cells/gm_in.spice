@@ -1,87 +1,80 @@
 * ---------------------------------------------------------------------
 * gm_in.spice  pseudo-differential V-I converter, 1.17 times Gm
 * ---------------------------------------------------------------------
-* As gm_cell, with the output sink and source widened and their resistors
-* shortened by a further 1.17, so k is 0.441 and the drops are unchanged.
+* As gm_cell, with the output sink and source widened by 1.17, so k is
+* 0.936. Its mirror drops are 0.9 of gm_cell's, because the full-scale
+* input swings this sink hardest and it needs the room at ss, 3.6 V,
+* -40 C.
 
 .subckt gm_in inp inn outp outn vcmfb vbp avdd avss
 
 * ---------------------------------------------------------------------
 * attenuators
 * ---------------------------------------------------------------------
-* gm/ID 23 at 0.078 uA/um and vgs 0.17, nvt table tt (L=4 row); wide,
-* in weak inversion, to keep the gate level high, which sets the input
-* device headroom
-XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* gm/ID 1.66 at 3.1 uA/um and vgs 1.15, nvt table tt (L=20 row), long
+* gm/ID 26 at 0.08 uA/um, nvt table tt (L=1 row); deep in weak inversion
+* so the gate level sits only 0.29 V below the input
+XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+* gm/ID 1.65 at 3.2 uA/um and vgs 1.21, nvt table tt (L=20 row), long
 * for a soft diode load
-XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 
 * ---------------------------------------------------------------------
 * input devices
 * ---------------------------------------------------------------------
-* gm/ID 1.67 at vgs 2.1 and 1.09 uA/um, pfet table tt (L=16 row); the
-* large gate area holds down the 1/f noise, and the long channel keeps the
+* gm/ID 1.71 at vsg 2.09 and 1.08 uA/um, pfet table tt (L=16 row); the
+* gate area holds down the 1/f noise, and the long channel keeps the
 * current near square law for linearity
-XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
-XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.2 l=16 ad=3.248 as=3.248 pd=22.98 ps=22.98
+XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.88 l=16 ad=3.735 as=3.735 pd=26.34 ps=26.34
+XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.88 l=16 ad=3.735 as=3.735 pd=26.34 ps=26.34
 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side
 * ---------------------------------------------------------------------
-* gm/ID 12.9 at 0.28 uA/um, nfet table tt (L=3 row, VSB 0; the source
-* drop lifts vgs to 1.14 V in place); 0.7 V across each resistor
-XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=170
-XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=170
+* gm/ID 20 at 0.25 uA/um, nvt table tt (L=3 row, VSB 0; the source drop
+* lifts vgs to 0.33 V in place); 0.52 V across each resistor at typical
+XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
+XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
+XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
+XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
+XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
+XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
+XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
+XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
+XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
+XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
+XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
+XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
 
 * ---------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------
-* 1.32 mirror units, same current density and drop
-XMKp outp dp skp avss sky130_fd_pr__nfet_g5v0d10v5 w=21.15 l=3 ad=6.133 as=6.133 pd=42.88 ps=42.88
-XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=129
-XMKn outn dn skn avss sky130_fd_pr__nfet_g5v0d10v5 w=21.15 l=3 ad=6.133 as=6.133 pd=42.88 ps=42.88
-XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=129
+* 2.81 mirror units, same current density and drop
+XMKp outp dp skp avss sky130_fd_pr__nfet_05v0_nvt w=51.67 l=3 ad=14.98 as=14.98 pd=103.9 ps=103.9
+XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=39.84
+XMKn outn dn skn avss sky130_fd_pr__nfet_05v0_nvt w=51.67 l=3 ad=14.98 as=14.98 pd=103.9 ps=103.9
+XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=39.84
 
 * ---------------------------------------------------------------------
 * output sources
 * ---------------------------------------------------------------------
 * 1.17 times the gm_cell source, same current density and drops
-XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=522
-XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=522
-XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=522
-XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=522
-XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=522
-XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=522
-XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=522
-XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=2 ad=1.534 as=1.534 pd=11.16 ps=11.16
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=522
-
-* ---------------------------------------------------------------------
-* wire load estimates
-* ---------------------------------------------------------------------
-Cwgp gp avss 15f
-Cwgn gn avss 15f
-Cwdp dp avss 20f
-Cwdn dn avss 20f
+XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=213.7
 
 .ends

@@ -20,7 +20,7 @@ KIT_LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib
 DEVICES = [
     ("nfet_g5v0d10v5", +1, [0.5, 1, 2, 3, 4, 8], 0.2),
     ("pfet_g5v0d10v5", -1, [0.5, 1, 2, 4, 8, 16, 20], 0.2),
-    ("nfet_05v0_nvt", +1, [0.9, 1, 2, 4, 8, 20], -0.3),
+    ("nfet_05v0_nvt", +1, [0.9, 1, 2, 3, 4, 8, 20], -0.3),
 ]
 
 # name, process, temperature
