@@ -2,13 +2,17 @@
 * linearity.sp  gm_cell deviation from linearity, +/-0.4 V
 * ---------------------------------------------------------------------
 
+* cm_ref stays schematic in the transconductor's own sign-off, which
+* lists gm_cell alone
+.include ../cells/cm_ref.spice
+
 * ---------------------------------------------------------------------
 * supplies and bias
 * ---------------------------------------------------------------------
 Vdd  avdd 0 {vdd}
 Ibias avdd vbn 5u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref vcm vbp vbn avdd 0 cm_ref
+Xref vcm vcm vbp avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * differential sweep around vcm
