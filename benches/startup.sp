@@ -41,8 +41,8 @@ XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 set wr_singlescale
 
 * typical currents at tt
-let ibias_typ = 20.7e-6
-let iref_typ = 23.6e-6
+let ibias_typ = 11.3e-6
+let iref_typ = 21.3e-6
 
 * per run: supply start (share of vdd), ramp, burst, DC input, hold,
 * time step, stop, and the instant of the reference currents

@@ -23,9 +23,13 @@ XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335
 * ---------------------------------------------------------------------
 * gm/ID 1.71 at vsg 2.09 and 1.08 uA/um, pfet table tt (L=16 row); the
 * gate area holds down the 1/f noise, and the long channel keeps the
-* current near square law for linearity
-XMPp dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.88 l=16 ad=3.735 as=3.735 pd=26.34 ps=26.34
-XMPn dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.88 l=16 ad=3.735 as=3.735 pd=26.34 ps=26.34
+* current near square law for linearity. Two halves per side, so the
+* common-centroid pair keeps the model bin of its 6.44 um fingers and
+* the one of the replica in cm_ref.
+XMPp1 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
+XMPp2 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
+XMPn1 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
+XMPn2 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side
