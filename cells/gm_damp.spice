@@ -11,12 +11,12 @@
 * ---------------------------------------------------------------------
 * gm/ID 26 at 0.08 uA/um, nvt table tt (L=1 row); deep in weak inversion
 * so the gate level sits only 0.29 V below the input
-XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
-XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=48.8 l=1 ad=14.15 as=14.15 pd=98.18 ps=98.18
+XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=48.8 l=1 ad=14.15 as=14.15 pd=98.18 ps=98.18
 * gm/ID 1.65 at 3.2 uA/um and vgs 1.21, nvt table tt (L=20 row), long
 * for a soft diode load
-XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
 
 * ---------------------------------------------------------------------
 * input devices
@@ -26,57 +26,57 @@ XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335
 * current near square law for linearity. Two halves per side, so the
 * common-centroid pair keeps the model bin of its 6.44 um fingers and
 * the one of the replica in cm_ref.
-XMPp1 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
-XMPp2 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
-XMPn1 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
-XMPn2 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
+XMPp1 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
+XMPp2 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
+XMPn1 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
+XMPn2 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side
 * ---------------------------------------------------------------------
 * gm/ID 20 at 0.25 uA/um, nvt table tt (L=3 row, VSB 0; the source drop
-* lifts vgs to 0.33 V in place); 0.58 V across each resistor at typical
-XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=124.3
-XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=124.3
-XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=124.3
-XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=124.3
-XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=124.3
-XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=124.3
+* lifts vgs to 0.32 V in place); 0.53 V across each resistor at typical
+XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
+XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
+XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
+XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
+XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
+XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
 
 * ---------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------
 * 3.38 mirror units, same current density and drop
-XMKp outp dp skp avss sky130_fd_pr__nfet_05v0_nvt w=62.27 l=3 ad=18.06 as=18.06 pd=125.1 ps=125.1
-XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=36.73
-XMKn outn dn skn avss sky130_fd_pr__nfet_05v0_nvt w=62.27 l=3 ad=18.06 as=18.06 pd=125.1 ps=125.1
-XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=36.73
+XMKp outp dp skp avss sky130_fd_pr__nfet_05v0_nvt w=66.06 l=3 ad=19.16 as=19.16 pd=132.7 ps=132.7
+XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=31.49
+XMKn outn dn skn avss sky130_fd_pr__nfet_05v0_nvt w=66.06 l=3 ad=19.16 as=19.16 pd=132.7 ps=132.7
+XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=31.49
 
 * ---------------------------------------------------------------------
 * output sources
 * ---------------------------------------------------------------------
 * 1.41 times the gm_cell source, same current density and drops
-XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=177.3
-XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=177.3
-XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=177.3
-XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=177.3
-XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=177.3
-XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=177.3
-XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=177.3
-XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=15.57 l=2 ad=4.514 as=4.514 pd=31.71 ps=31.71
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=177.3
+XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=167.1
 
 .ends

@@ -13,12 +13,12 @@
 * ---------------------------------------------------------------------
 * gm/ID 26 at 0.08 uA/um, nvt table tt (L=1 row); deep in weak inversion
 * so the gate level sits only 0.29 V below the input
-XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
-XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=48.8 l=1 ad=14.15 as=14.15 pd=98.18 ps=98.18
+XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=48.8 l=1 ad=14.15 as=14.15 pd=98.18 ps=98.18
 * gm/ID 1.65 at 3.2 uA/um and vgs 1.21, nvt table tt (L=20 row), long
 * for a soft diode load
-XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
 
 * ---------------------------------------------------------------------
 * input devices
@@ -28,57 +28,57 @@ XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.15 l=20 ad=0.3335 as=0.3335
 * current near square law for linearity. Two halves per side, so the
 * common-centroid pair keeps the model bin of its 6.44 um fingers and
 * the one of the replica in cm_ref.
-XMPp1 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
-XMPp2 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
-XMPn1 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
-XMPn2 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.44 l=16 ad=1.868 as=1.868 pd=13.46 ps=13.46
+XMPp1 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
+XMPp2 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
+XMPn1 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
+XMPn2 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side
 * ---------------------------------------------------------------------
 * gm/ID 20 at 0.25 uA/um, nvt table tt (L=3 row, VSB 0; the source drop
-* lifts vgs to 0.33 V in place); 0.52 V across each resistor at typical
-XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
-XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
-XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
-XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_05v0_nvt w=18.4 l=3 ad=5.336 as=5.336 pd=37.38 ps=37.38
-XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
-XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
-XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=111.9
+* lifts vgs to 0.32 V in place); 0.48 V across each resistor at typical
+XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=95.9
+XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=95.9
+XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=95.9
+XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
+XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=95.9
+XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=95.9
+XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=95.9
 
 * ---------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------
 * 2.81 mirror units, same current density and drop
-XMKp outp dp skp avss sky130_fd_pr__nfet_05v0_nvt w=51.67 l=3 ad=14.98 as=14.98 pd=103.9 ps=103.9
-XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=39.84
-XMKn outn dn skn avss sky130_fd_pr__nfet_05v0_nvt w=51.67 l=3 ad=14.98 as=14.98 pd=103.9 ps=103.9
-XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=39.84
+XMKp outp dp skp avss sky130_fd_pr__nfet_05v0_nvt w=54.81 l=3 ad=15.9 as=15.9 pd=110.2 ps=110.2
+XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=34.15
+XMKn outn dn skn avss sky130_fd_pr__nfet_05v0_nvt w=54.81 l=3 ad=15.9 as=15.9 pd=110.2 ps=110.2
+XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=34.15
 
 * ---------------------------------------------------------------------
 * output sources
 * ---------------------------------------------------------------------
 * 1.17 times the gm_cell source, same current density and drops
-XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=213.7
-XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=213.7
-XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=213.7
-XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=213.7
-XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=213.7
-XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=213.7
-XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=213.7
-XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=12.92 l=2 ad=3.746 as=3.746 pd=26.41 ps=26.41
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=213.7
+XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=201.4
 
 .ends

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------
 * trim_cap.spice  3-bit geometric capacitor bank, one side
 * ---------------------------------------------------------------------
-* The node capacitance is 7.69 pF x 1.18^code, so each code moves the
-* cut-off by the same ratio. It is made of 7.29 pF of fixed MIM, an
+* The node capacitance is 8.15 pF x 1.18^code, so each code moves the
+* cut-off by the same ratio. It is made of 7.75 pF of fixed MIM, an
 * estimated 0.4 pF of device and wire load at the node, and seven
-* increments of 7.69 pF x (1.18^k - 1.18^(k-1)). A thermometer decoder
+* increments of 8.15 pF x (1.18^k - 1.18^(k-1)). A thermometer decoder
 * switches the increments in, which keeps the steps monotonic whatever the
 * mismatch of the plates.
 * MIM side s for C: C = 2 fF/um2 (s + 0.15)^2.
@@ -14,20 +14,20 @@
 * ---------------------------------------------------------------------
 * fixed part and increments
 * ---------------------------------------------------------------------
-XC0 top avss sky130_fd_pr__cap_mim_m3_1 w=60.23 l=60.23     $ 7.29 pF
-XC1 top b1   sky130_fd_pr__cap_mim_m3_1 w=26.16 l=26.16     $ 1.38 pF, code 1
-XC2 top b2   sky130_fd_pr__cap_mim_m3_1 w=28.43 l=28.43     $ 1.63 pF
-XC3 top b3   sky130_fd_pr__cap_mim_m3_1 w=30.90 l=30.90     $ 1.93 pF
-XC4 top b4   sky130_fd_pr__cap_mim_m3_1 w=33.57 l=33.57     $ 2.27 pF
-XC5 top b5   sky130_fd_pr__cap_mim_m3_1 w=36.48 l=36.48     $ 2.68 pF
-XC6 top b6   sky130_fd_pr__cap_mim_m3_1 w=39.64 l=39.64     $ 3.17 pF
-XC7 top b7   sky130_fd_pr__cap_mim_m3_1 w=43.08 l=43.08     $ 3.74 pF
+XC0 top avss sky130_fd_pr__cap_mim_m3_1 w=62.09 l=62.09    $ 7.75 pF
+XC1 top b1   sky130_fd_pr__cap_mim_m3_1 w=26.93 l=26.93    $ 1.47 pF, code 1
+XC2 top b2   sky130_fd_pr__cap_mim_m3_1 w=29.26 l=29.26    $ 1.73 pF
+XC3 top b3   sky130_fd_pr__cap_mim_m3_1 w=31.80 l=31.80    $ 2.04 pF
+XC4 top b4   sky130_fd_pr__cap_mim_m3_1 w=34.56 l=34.56    $ 2.41 pF
+XC5 top b5   sky130_fd_pr__cap_mim_m3_1 w=37.55 l=37.55    $ 2.84 pF
+XC6 top b6   sky130_fd_pr__cap_mim_m3_1 w=40.81 l=40.81    $ 3.35 pF
+XC7 top b7   sky130_fd_pr__cap_mim_m3_1 w=44.34 l=44.34    $ 3.96 pF
 
 * ---------------------------------------------------------------------
 * bottom-plate switches
 * ---------------------------------------------------------------------
 * about 700 Ohm at 3.0 V of gate drive, so the largest increment settles
-* with a 2.6 ns time constant and the switch adds less than 0.1 degree at
+* with a 2.8 ns time constant and the switch adds less than 0.1 degree at
 * 200 kHz
 XS1 b1 th1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS2 b2 th2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -10,24 +10,25 @@
 # finger in the model bin of the whole device (w edges at 1, 3, 5, 7,
 # 15 and 20 um for the 5 V NMOS, the same without 5 for the 5 V PMOS,
 # 1 and 10 um for the native NMOS), or the extracted cell simulates
-# differently. XMP alone leaves its bin, for the common-centroid pair.
+# differently. XMP is two halves in the schematic too, so the common-
+# centroid pair keeps the bin of its 6.83 um fingers.
 #   group  type             w      l    nf  slots
 set gm_sizes {
-    XMF    nfet_05v0_nvt    46     1    2   2
-    XMA    nfet_05v0_nvt    1.15   20   1   1
-    XMP    pfet_g5v0d10v5   12.88  16   1   2
-    XMD    nfet_05v0_nvt    18.4   3    1   1
-    XMK    nfet_05v0_nvt    44.16  3    2   2
-    XMS    pfet_g5v0d10v5   11.04  2    1   1
+    XMF    nfet_05v0_nvt    48.8   1    2   2
+    XMA    nfet_05v0_nvt    1.22   20   1   1
+    XMP    pfet_g5v0d10v5   13.664 16   1   2
+    XMD    nfet_05v0_nvt    19.52  3    1   1
+    XMK    nfet_05v0_nvt    46.85  3    2   2
+    XMS    pfet_g5v0d10v5   11.71  2    1   1
 }
 # The kit model adds contact heads and 0.25 um of length to every
 # segment, about 2 kOhm each, so XRD and XRK keep few segments: the
 # deviation from linearity at ff_hot grows with their count.
 #   group  l      segments
 set gm_resistor_sizes {
-    XRD    124.3  2
-    XRK    51.79  2
-    XRS    250    4
+    XRD    106.6  2
+    XRK    44.4   2
+    XRS    235.7  4
 }
 
 # ---------------------------------------------------------------------
