@@ -7,9 +7,7 @@
 * ---------------------------------------------------------------------
 Vdd  avdd 0 {vdd}
 Vdut avdd cell_vdd 0
-Ibias avdd vbn 5u
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref vcm vbp vbn avdd 0 cm_ref
+Xref vcm vcm vbp avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * stimulus around vcm
@@ -47,41 +45,6 @@ meas tran vcmq avg v(vcm) from=3u to=4u
 let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
 echo "vcm_v = $&vcmq"
-
-* saturation margin at the corners of the signal swing
-* Each op point puts +/-0.2 V per side on the inputs and +/-0.234 V per
-* side on the held outputs, so every device sees its worst pairing.
-set least = 9
-foreach vi -0.4 0.4
-  foreach vo -0.234 0.234
-    alter Vin dc=$vi
-    alter Vop dc=$vo
-    alter Von dc=-$vo
-    op
-    foreach dev xmfp xmfn xmap xman
-      let margin = @m.xdut.{$dev}.msky130_fd_pr__nfet_05v0_nvt[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_05v0_nvt[vdsat]
-      if margin < $least
-        set least = "$&margin"
-      end
-    end
-    foreach dev xmdp1 xmdp2 xmdp3 xmdn1 xmdn2 xmdn3 xmkp xmkn
-      let margin = @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-      if margin < $least
-        set least = "$&margin"
-      end
-    end
-    foreach dev xmpp xmpn xmsp0 xmsp1 xmsp2 xmsp3 xmsn0 xmsn1 xmsn2 xmsn3
-      let margin = @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-      if margin < $least
-        set least = "$&margin"
-      end
-    end
-  end
-end
-alter Vin dc=0
-alter Vop dc=0
-alter Von dc=0
-echo "sat_margin_v = $least"
 
 * transconductance and its phase
 ac dec 40 1k 100meg

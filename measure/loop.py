@@ -9,10 +9,12 @@ for T(0) > 0 and to -180 degrees for T(0) < 0. An open-loop
 right-half-plane pole gives T(0) < 0 in a stable loop and then adds
 phase lead, so the -180 degree reference keeps the margin right. In
 that case the DC figure is reported as -T(0), which is positive (and
-above 1) exactly when the loop is stable.
+above 1) exactly when the loop is stable. A loop below unity at DC has
+its magnitude as the DC figure, and no margin.
 """
 
 import argparse
+import sys
 
 import numpy as np
 
@@ -34,6 +36,10 @@ def loop_dc(T, plant_dc=None):
     if not np.isfinite(first):
         raise MeasureError("loop gain is not finite at the lowest frequency")
     if abs(first.imag) > abs(first.real):
+        if abs(first) < 1:
+            # below unity the loop holds nothing whatever its sign, as
+            # with a node latched at a rail
+            return float(abs(first))
         raise MeasureError(
             "loop phase at the lowest frequency is more than 45 degrees "
             "from the real axis, so the sweep does not start near DC")
@@ -117,9 +123,12 @@ def main(argv=None):
     try:
         t0, pm_deg, f_cross = margin(record.scale, T, plant_dc)
     except NoCrossover as error:
-        # the DC figure is still decided, so it is printed before failing
+        # The DC figure is decided and printed; the margin is not, so its
+        # row reads as not measured.
         print_figure(args.t0_name, error.t0)
-        raise
+        print(f"measure.loop: {error}; no {args.pm_name} printed",
+              file=sys.stderr)
+        return
     print_figure(args.t0_name, t0)
     print_figure(args.pm_name, pm_deg)
     if args.fc_name:

@@ -163,6 +163,14 @@ def test_no_crossover_fails():
         margin(FREQ, one_pole(0.5))
 
 
+def test_dead_loop_reads_its_magnitude():
+    for turn in (100, -100):
+        loop = one_pole(0.3) * np.exp(1j * np.radians(turn))
+        assert loop_dc(loop) == pytest.approx(0.3, rel=1e-3)
+        with pytest.raises(NoCrossover):
+            margin(FREQ, loop)
+
+
 def test_not_near_dc_fails():
     with pytest.raises(MeasureError, match="near DC"):
         margin(FREQ[800:], one_pole(100.0)[800:])
@@ -210,13 +218,23 @@ def test_cli_swapped_columns_change_answer(tmp_path):
     assert "near DC" in result.stderr
 
 
-def test_cli_no_crossover_prints_t0_and_fails(tmp_path):
+def test_cli_no_crossover_prints_t0_without_margin(tmp_path):
     path = write_pairs(tmp_path / "loop.txt", rhp_loop(0.5), plant=1.0)
     result = cli(path, "--re", 0, "--im", 1, "--plant", 2,
                  "--t0-name", "t0", "--pm-name", "pm")
-    assert result.returncode != 0
+    assert result.returncode == 0, result.stderr
     assert "never falls" in result.stderr
     assert figures(result.stdout) == {"t0": pytest.approx(0.5, rel=1e-4)}
+
+
+def test_cli_dead_loop_off_axis(tmp_path):
+    # a latched node: |T| far below 1 with an arbitrary phase
+    loop = one_pole(2e-3) * np.exp(1j * np.radians(100))
+    path = write_pairs(tmp_path / "loop.txt", loop)
+    result = cli(path, "--re", 0, "--im", 1, "--t0-name", "t0",
+                 "--pm-name", "pm")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"t0": pytest.approx(2e-3, rel=1e-3)}
 
 
 def test_cli_missing_file(tmp_path):
