@@ -4,18 +4,18 @@
 
 .subckt bias_core vbn avdd avss
 
-* reference diode, one unit device at 5 uA
-XMN1a vbn vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 4.1 at L=4, nfet table tt
+* reference diode, one unit device at 6.7 uA
+XMN1a vbn vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3.35 uA/um, gm/ID 3.6 at L=4, nfet table tt
 
 * degenerated side, four times the diode
-XMN2a vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1.25 uA/um, gm/ID 7 at L=4, nfet table tt
+XMN2a vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.84 uA/um, gm/ID 7 at L=4, nfet table tt
 XMN2b vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2c vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2d vp  vbn  nsrc avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRS   nsrc avss avss sky130_fd_pr__res_high_po_0p35 l=34                                        $ dVGS near 0.22 V at 5 uA
+XRS   nsrc avss avss sky130_fd_pr__res_high_po_0p35 l=30                                        $ dVGS near 0.24 V at 6.7 uA
 
 * PMOS mirror, 1:1
-XMP1  vbn vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.25 uA/um, VSG 1.55 at L=4, pfet table tt
+XMP1  vbn vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1.7 uA/um, VSG 1.65 at L=4, pfet table tt
 XMP2  vp  vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
@@ -23,7 +23,7 @@ XMP2  vp  vp   avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd
 * holds kick near avss and the kick device stays off in normal operation.
 XMPWa kick avss nwk  avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak pull-up, about 1 uA
 XMPWb nwk  avss avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNS  kick vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ unit copy, sinks up to 5 uA
+XMNS  kick vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ unit copy, sinks up to 6.7 uA
 XMNK  vp   kick avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ pulls vp low until vbn rises
 
 * wire load estimates
