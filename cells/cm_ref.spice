@@ -14,12 +14,13 @@
 * ---------------------------------------------------------------------
 * replica of one input half-circuit
 * ---------------------------------------------------------------------
-* a third of the input device of gm_cell at its density, one mirror unit
+* a third of the input device of gm_cell at its density, one mirror unit.
+* Every mirror resistor here is of the 0.69 um type of the diode units.
 XMF  avdd sense gr avss sky130_fd_pr__nfet_05v0_nvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMA  gr gr avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP  dr gr avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=3.733 l=16 ad=1.083 as=1.083 pd=8.047 ps=8.047
 XMD  dr dr sd avss sky130_fd_pr__nfet_05v0_nvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRD  sd avss avss sky130_fd_pr__res_high_po_0p35 l=130
+XRD  sd avss avss sky130_fd_pr__res_high_po_0p69 l=275.6
 
 * ---------------------------------------------------------------------
 * source bias
@@ -27,7 +28,7 @@ XRD  sd avss avss sky130_fd_pr__res_high_po_0p35 l=130
 * half a mirror unit feeds two source units, so vbp carries the density
 * of every cell's output source
 XMK  vbp dr sk avss sky130_fd_pr__nfet_05v0_nvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRK  sk avss avss sky130_fd_pr__res_high_po_0p35 l=260
+XRK  sk avss avss sky130_fd_pr__res_high_po_0p69 l=550.2
 XMB1 vbp vbp sb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRB1 avdd sb1 avss sky130_fd_pr__res_high_po_0p35 l=690
 XMB2 vbp vbp sb2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,10 +62,10 @@ XMAR  vg vg avss avss sky130_fd_pr__nfet_05v0_nvt w=1 l=20 ad=0.29 as=0.29 pd=2.
 * meet, and rises while the replica gate sits below the reference.
 XMR  dq vg avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=3.733 l=16 ad=1.083 as=1.083 pd=8.047 ps=8.047
 XMQ  dq dq sq avss sky130_fd_pr__nfet_05v0_nvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRQ  sq avss avss sky130_fd_pr__res_high_po_0p35 l=130
+XRQ  sq avss avss sky130_fd_pr__res_high_po_0p69 l=275.6
 XMC  vcm gr avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=3.733 l=16 ad=1.083 as=1.083 pd=8.047 ps=8.047
 XMS  vcm dq ss avss sky130_fd_pr__nfet_05v0_nvt w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRS  ss avss avss sky130_fd_pr__res_high_po_0p35 l=130
+XRS  ss avss avss sky130_fd_pr__res_high_po_0p69 l=275.6
 * dominant pole of the replica loop
 XCC  vcm avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

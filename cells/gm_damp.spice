@@ -35,28 +35,32 @@ XMPn2 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.98
 * mirror diodes, three units per side
 * ---------------------------------------------------------------------
 * gm/ID 20 at 0.25 uA/um, nvt table tt (L=3 row, VSB 0; the source drop
-* lifts vgs to 0.32 V in place); 0.53 V across each resistor at typical
+* lifts vgs to 0.32 V in place); 0.53 V across each resistor at typical.
+* The resistors set the matching of the mirror, so they are of the
+* 0.69 um wide type.
 XMDp1 dp dp sdp1 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
 XMDp2 dp dp sdp2 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
 XMDp3 dp dp sdp3 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
-XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
-XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
-XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
+XRDp1 sdp1 avss avss sky130_fd_pr__res_high_po_0p69 l=226.1
+XRDp2 sdp2 avss avss sky130_fd_pr__res_high_po_0p69 l=226.1
+XRDp3 sdp3 avss avss sky130_fd_pr__res_high_po_0p69 l=226.1
 XMDn1 dn dn sdn1 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
 XMDn2 dn dn sdn2 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
 XMDn3 dn dn sdn3 avss sky130_fd_pr__nfet_05v0_nvt w=19.52 l=3 ad=5.661 as=5.661 pd=39.62 ps=39.62
-XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
-XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
-XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p35 l=106.6
+XRDn1 sdn1 avss avss sky130_fd_pr__res_high_po_0p69 l=226.1
+XRDn2 sdn2 avss avss sky130_fd_pr__res_high_po_0p69 l=226.1
+XRDn3 sdn3 avss avss sky130_fd_pr__res_high_po_0p69 l=226.1
 
 * ---------------------------------------------------------------------
 * output sinks
 * ---------------------------------------------------------------------
-* 3.38 mirror units, same current density and drop
+* 3.38 mirror units, same current density and drop. The sink current
+* follows its resistor almost one for one, so the resistor is of the
+* 1.41 um wide type for matching.
 XMKp outp dp skp avss sky130_fd_pr__nfet_05v0_nvt w=66.06 l=3 ad=19.16 as=19.16 pd=132.7 ps=132.7
-XRKp skp avss avss sky130_fd_pr__res_high_po_0p35 l=31.49
+XRKp skp avss avss sky130_fd_pr__res_high_po_1p41 l=139.0
 XMKn outn dn skn avss sky130_fd_pr__nfet_05v0_nvt w=66.06 l=3 ad=19.16 as=19.16 pd=132.7 ps=132.7
-XRKn skn avss avss sky130_fd_pr__res_high_po_0p35 l=31.49
+XRKn skn avss avss sky130_fd_pr__res_high_po_1p41 l=139.0
 
 * ---------------------------------------------------------------------
 * output sources

@@ -21,14 +21,14 @@ set gm_sizes {
     XMK    nfet_05v0_nvt    46.85  3    2   2
     XMS    pfet_g5v0d10v5   11.71  2    1   1
 }
-# The kit model adds contact heads and 0.25 um of length to every
-# segment, about 2 kOhm each, so XRD and XRK keep few segments: the
+# XRD and XRK are wide because they set the matching of the mirror.
+# Every segment adds a contact head in the extracted cell, and the
 # deviation from linearity at ff_hot grows with their count.
-#   group  l      segments
+#   group  model             l      segments
 set gm_resistor_sizes {
-    XRD    106.6  2
-    XRK    44.4   2
-    XRS    235.7  4
+    XRD    res_high_po_0p69  226.1  4
+    XRK    res_high_po_1p41  194.8  4
+    XRS    res_high_po_0p35  235.7  4
 }
 
 # ---------------------------------------------------------------------
@@ -108,9 +108,9 @@ set cmfb_sizes {
     XMP    pfet_g5v0d10v5   10     1    1   1
 }
 set cmfb_resistor_sizes {
-    XRA    67     2
-    XRZa   105    2
-    XRZb   105    2
+    XRA    res_high_po_0p35  67     2
+    XRZa   res_high_po_0p35  105    2
+    XRZb   res_high_po_0p35  105    2
 }
 set cmfb_devices {
     XMTa   XMT   taila  vbn    avss
@@ -152,7 +152,7 @@ set cmfb_ports {outp outn vcm vcmfb vbn avdd avss}
 set track_pitch   0.8
 set track_width   0.3
 set slot_gap      0.8
-set segment_pitch 1.0
+set segment_gap   0.65
 set trunk_pitch   0.8
 set contact_pitch 0.29
 set row_clear     0.5
@@ -173,7 +173,11 @@ proc paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A centre off the grid can round the cut to 0.255 um, which via1_draw
+# drops with only a warning, so the centre is snapped first.
 proc via1 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
     rect [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     sky130::via1_draw
 }
@@ -203,14 +207,14 @@ proc device_cell {type w l nf} {
     return $name
 }
 
-proc resistor_cell {l} {
-    set name [string map {. p} "res_high_po_0p35_l${l}"]
+proc resistor_cell {model l} {
+    set name [string map {. p} "${model}_l${l}"]
     if {[lsearch [cellname list allcells] $name] >= 0} {return $name}
     load $name
     box values 0 0 0 0
-    set defaults [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    set defaults [sky130::sky130_fd_pr__${model}_defaults]
     set params [dict merge $defaults [dict create l $l nx 1 guard 0]]
-    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+    sky130::sky130_fd_pr__${model}_draw $params
     save $name
     return $name
 }
@@ -270,13 +274,13 @@ proc place {cell x y} {
 # channels meet on a metal2 trunk left of the rows; avss tracks end on
 # the substrate ring instead.
 proc draw_block {top sizes resistor_sizes devices resistors rows ports {cap {}}} {
-    global track_pitch track_width slot_gap segment_pitch trunk_pitch
+    global track_pitch track_width slot_gap segment_gap trunk_pitch
     global contact_pitch row_clear well_gap tap_space
 
     foreach {group type w l nf slots} $sizes {
         dict set size $group [list $type $w $l $nf $slots]
     }
-    foreach {group l segments} $resistor_sizes {
+    foreach {group model l segments} $resistor_sizes {
         dict set resistor_size $group [list $l $segments]
     }
     foreach {name group d g s} $devices {
@@ -294,10 +298,12 @@ proc draw_block {top sizes resistor_sizes devices resistors rows ports {cap {}}}
         dict set cell_of dummy_$group [device_cell $type $finger_w $l 1]
         dict set finger_width $group $finger_w
     }
-    foreach {group l segments} $resistor_sizes {
+    foreach {group model l segments} $resistor_sizes {
         set seg_l [on_grid [expr {$l / double($segments)}]]
-        dict set cell_of $group [resistor_cell $seg_l]
+        dict set cell_of $group [resistor_cell $model $seg_l]
         dict set segment_length $group $seg_l
+        set body_w [dict get [sky130::sky130_fd_pr__${model}_defaults] w]
+        dict set segment_pitch $group [expr {$body_w + $segment_gap}]
     }
     if {$cap ne {}} {
         lassign $cap cap_w cap_l cap_top cap_bottom
@@ -324,10 +330,11 @@ proc draw_block {top sizes resistor_sizes devices resistors rows ports {cap {}}}
                 lassign [dict get $resistor $slot] group a b
                 lassign [dict get $resistor_size $group] l segments
                 set seg_l [dict get $segment_length $group]
+                set pitch [dict get $segment_pitch $group]
                 set ends [expr {$seg_l / 2.0 + 2.1}]
                 set half [expr {max($half, $ends + 0.1)}]
-                lappend items [list res $group $x $a $b $segments $seg_l]
-                set x [expr {$x + $segments * $segment_pitch}]
+                lappend items [list res $group $x $a $b $segments $seg_l $pitch]
+                set x [expr {$x + $segments * $pitch}]
             } else {
                 if {[dict exists $device $slot]} {
                     lassign [dict get $device $slot] group d g s
@@ -422,14 +429,14 @@ proc draw_block {top sizes resistor_sizes devices resistors rows ports {cap {}}}
                     lappend stubs [list $gx [expr {$yc + $gate_y}] above $g]
                 }
             } else {
-                lassign $item kind group x0 a b segments seg_l
+                lassign $item kind group x0 a b segments seg_l pitch
                 set cell [dict get $cell_of $group]
                 # end pads reach 2.05 um past the body ends
                 set pad [expr {$seg_l / 2.0 + 1.0}]
                 set strap [expr {$seg_l / 2.0 + 1.8}]
                 set side [expr {[dict exists $track_y above $a] ? 1 : -1}]
                 for {set j 0} {$j < $segments} {incr j} {
-                    set sx [expr {$x0 + ($j + 0.5) * $segment_pitch}]
+                    set sx [expr {$x0 + ($j + 0.5) * $pitch}]
                     place $cell $sx $yc
                     if {$j == 0} {
                         lappend stubs [list $sx [expr {$yc + $side * $pad}] \
@@ -443,7 +450,7 @@ proc draw_block {top sizes resistor_sizes devices resistors rows ports {cap {}}}
                         set end [expr {$j % 2 == 0 ? -$side : $side}]
                         set sy [expr {$yc + $end * $strap}]
                         paint_rect m1 [expr {$sx - 0.125}] [expr {$sy - 0.25}] \
-                            [expr {$sx + $segment_pitch + 0.125}] [expr {$sy + 0.25}]
+                            [expr {$sx + $pitch + 0.125}] [expr {$sy + 0.25}]
                     }
                 }
             }
