@@ -4,7 +4,7 @@
 CONFIG  := signoff/clarion_biquad.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := thd linearity ac trim noise cmloop refloop startup supply buffer system offset cell
+BENCHES := thd linearity ac trim noise cmloop refloop startup supply margin buffer system offset cell cell_margin
 
 .PHONY: all tables test signoff main pending crossings layout $(BENCHES)
 
@@ -45,7 +45,7 @@ layout:
 # temperature ends beyond the locked corners, and passives against
 # transistors. Not run in CI. Every run is repeated on each call.
 CROSS_CONFIG  := crossings/passives.toml
-CROSS_BENCHES := thd startup noise trim ac supply cmloop refloop buffer linearity cell
+CROSS_BENCHES := thd startup noise trim ac supply margin cmloop refloop buffer linearity cell cell_margin
 CROSSINGS     := ss_3v0_85c ss_3v6_m40c ss_3v6_85c ff_3v0_m40c ff_3v0_85c ff_3v6_m40c ss_low_rc ff_high_rc
 
 cross_ss_3v0_85c  := --corner ss_cold    --at vdd=3.0 --at temp=85

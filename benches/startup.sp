@@ -1,8 +1,10 @@
 * ---------------------------------------------------------------------
 * startup.sp  bias and node common-mode settling, ramps and overload
 * ---------------------------------------------------------------------
-* Four transients at trim code 011, sampling switch in track:
+* Six transients, sampling switch in track, all at trim code 011 but
+* one:
 *   fast     avdd ramps in 10 us, event at 95 % of avdd
+*   small    the same at code 000, the smallest node capacitance
 *   slow     avdd ramps in 1 ms, event at 95 % of avdd
 *   overload 2 Vppd at 50 kHz for two cycles from an operating point,
 *            event at the end of the burst
@@ -19,7 +21,7 @@
 
 .include filter_open.spice
 
-.param v0=0 ramp=10u aover=0 adc=0 h0=0 release=30u
+.param v0=0 ramp=10u aover=0 adc=0 h0=0 release=30u c0=1 c1=1 c2=0
 
 Vdd  avdd 0 dc {vdd} pwl(0 {v0*vdd} {ramp} {vdd})
 Vtb  avdd vddbias 0
@@ -33,7 +35,12 @@ Bdn drvn 0 v = v(hold)*v(avdd) + (1 - v(hold))*(v(vcm) - 0.5*v(sig))
 XRsp drvp inp 0 sky130_fd_pr__res_high_po_1p41 l=7
 XRsn drvn inn 0 sky130_fd_pr__res_high_po_1p41 l=7
 
-Xdut inp inn outp outn vcm avdd avdd 0 avdd cm1 cm1 cm2 cm2 vddbias vddref avdd 0 filter_open
+* trim code at avdd level
+Et0 tr0 0 avdd 0 {c0}
+Et1 tr1 0 avdd 0 {c1}
+Et2 tr2 0 avdd 0 {c2}
+
+Xdut inp inn outp outn vcm tr0 tr1 tr2 avdd cm1 cm1 cm2 cm2 vddbias vddref avdd 0 filter_open
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -41,22 +48,23 @@ XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 set wr_singlescale
 
 * typical currents at tt
-let ibias_typ = 11.3e-6
+let ibias_typ = 14.2e-6
 let iref_typ = 21.3e-6
 
 * per run: supply start (share of vdd), ramp, burst, DC input, hold,
-* time step, stop, and the instant of the reference currents
-compose start   values 0       0         1      0       0
-compose ramp    values 10e-6   1e-3      1e-6   10e-6   10e-6
-compose burst   values 0       0         1      0       0
-compose dcin    values 0       0         0      0       0.4
-compose held    values 0       0         0      1       0
-compose tstep   values 5e-9    50e-9     5e-9   5e-9    5e-9
-compose tstop   values 60e-6   1.05e-3   100e-6 80e-6   60e-6
-compose tref    values 59.9e-6 1.0499e-3 9e-6   79.9e-6 59.9e-6
+* code bit 0, time step, stop, and the instant of the reference currents
+compose start   values 0       0       0         1      0       0
+compose ramp    values 10e-6   10e-6   1e-3      1e-6   10e-6   10e-6
+compose burst   values 0       0       0         1      0       0
+compose dcin    values 0       0       0         0      0       0.4
+compose held    values 0       0       0         0      1       0
+compose bits    values 1       0       1         1      1       1
+compose tstep   values 5e-9    5e-9    50e-9     5e-9   5e-9    5e-9
+compose tstop   values 60e-6   60e-6   1.05e-3   100e-6 80e-6   60e-6
+compose tref    values 59.9e-6 59.9e-6 1.0499e-3 9e-6   79.9e-6 59.9e-6
 
 let k = 0
-foreach run fast slow overload high full
+foreach run fast small slow overload high full
   let value = start[k]
   alterparam v0 = $&value
   let value = ramp[k]
@@ -67,6 +75,9 @@ foreach run fast slow overload high full
   alterparam adc = $&value
   let value = held[k]
   alterparam h0 = $&value
+  let value = bits[k]
+  alterparam c0 = $&value
+  alterparam c1 = $&value
   reset
   let step = tstep[k]
   let stop = tstop[k]
