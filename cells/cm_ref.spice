@@ -30,9 +30,9 @@ XRD  sd avss avss sky130_fd_pr__res_high_po_0p69 l=275.6
 XMK  vbp dr sk avss sky130_fd_pr__nfet_05v0_nvt w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRK  sk avss avss sky130_fd_pr__res_high_po_0p69 l=550.2
 XMB1 vbp vbp sb1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB1 avdd sb1 avss sky130_fd_pr__res_high_po_0p35 l=690
+XRB1 avdd sb1 avss sky130_fd_pr__res_high_po_0p35 l=600.3
 XMB2 vbp vbp sb2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB2 avdd sb2 avss sky130_fd_pr__res_high_po_0p35 l=690
+XRB2 avdd sb2 avss sky130_fd_pr__res_high_po_0p35 l=600.3
 
 * ---------------------------------------------------------------------
 * reference level

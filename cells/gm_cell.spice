@@ -69,22 +69,23 @@ XRKn skn avss avss sky130_fd_pr__res_high_po_1p41 l=194.8
 * ---------------------------------------------------------------------
 * output sources
 * ---------------------------------------------------------------------
-* 2.8 uA per unit at gm/ID 11, pfet table tt (L=2 row); 0.67 V drops
+* 2.8 uA per unit at gm/ID 11, pfet table tt (L=2 row); 0.58 V drops, low
+* enough for ff with high resistors at 3.6 V, -40 C
 XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=11.71 l=2 ad=3.396 as=3.396 pd=24 ps=24
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=235.7
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=205.1
 
 .ends

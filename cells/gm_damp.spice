@@ -67,20 +67,20 @@ XRKn skn avss avss sky130_fd_pr__res_high_po_1p41 l=139.0
 * ---------------------------------------------------------------------
 * 1.41 times the gm_cell source, same current density and drops
 XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.51 l=2 ad=4.789 as=4.789 pd=33.61 ps=33.61
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=167.1
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=145.4
 
 .ends

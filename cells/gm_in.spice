@@ -69,20 +69,20 @@ XRKn skn avss avss sky130_fd_pr__res_high_po_1p41 l=150.5
 * ---------------------------------------------------------------------
 * 1.17 times the gm_cell source, same current density and drops
 XMSp0 outp vbp ssp0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSp0 avdd ssp0 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 XMSp1 outp vcmfb ssp1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSp1 avdd ssp1 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 XMSp2 outp vcmfb ssp2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSp2 avdd ssp2 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 XMSp3 outp vcmfb ssp3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSp3 avdd ssp3 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 XMSn0 outn vbp ssn0 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSn0 avdd ssn0 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 XMSn1 outn vcmfb ssn1 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSn1 avdd ssn1 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 XMSn2 outn vcmfb ssn2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSn2 avdd ssn2 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 XMSn3 outn vcmfb ssn3 avdd sky130_fd_pr__pfet_g5v0d10v5 w=13.7 l=2 ad=3.974 as=3.974 pd=27.99 ps=27.99
-XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=201.4
+XRSn3 avdd ssn3 avss sky130_fd_pr__res_high_po_0p35 l=175.2
 
 .ends

@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------
 * trim_cap.spice  3-bit geometric capacitor bank, one side
 * ---------------------------------------------------------------------
-* The node capacitance is 8.15 pF x 1.18^code, so each code moves the
-* cut-off by the same ratio. It is made of 7.75 pF of fixed MIM, an
+* The node capacitance is 8.27 pF x 1.18^code, so each code moves the
+* cut-off by the same ratio. It is made of 7.87 pF of fixed MIM, an
 * estimated 0.4 pF of device and wire load at the node, and seven
-* increments of 8.15 pF x (1.18^k - 1.18^(k-1)). A thermometer decoder
+* increments of 8.27 pF x (1.18^k - 1.18^(k-1)). A thermometer decoder
 * switches the increments in, which keeps the steps monotonic whatever the
 * mismatch of the plates.
 * MIM side s for C: C = 2 fF/um2 (s + 0.15)^2.
@@ -14,14 +14,14 @@
 * ---------------------------------------------------------------------
 * fixed part and increments
 * ---------------------------------------------------------------------
-XC0 top avss sky130_fd_pr__cap_mim_m3_1 w=62.09 l=62.09    $ 7.75 pF
-XC1 top b1   sky130_fd_pr__cap_mim_m3_1 w=26.93 l=26.93    $ 1.47 pF, code 1
-XC2 top b2   sky130_fd_pr__cap_mim_m3_1 w=29.26 l=29.26    $ 1.73 pF
-XC3 top b3   sky130_fd_pr__cap_mim_m3_1 w=31.80 l=31.80    $ 2.04 pF
-XC4 top b4   sky130_fd_pr__cap_mim_m3_1 w=34.56 l=34.56    $ 2.41 pF
-XC5 top b5   sky130_fd_pr__cap_mim_m3_1 w=37.55 l=37.55    $ 2.84 pF
-XC6 top b6   sky130_fd_pr__cap_mim_m3_1 w=40.81 l=40.81    $ 3.35 pF
-XC7 top b7   sky130_fd_pr__cap_mim_m3_1 w=44.34 l=44.34    $ 3.96 pF
+XC0 top avss sky130_fd_pr__cap_mim_m3_1 w=62.58 l=62.58    $ 7.87 pF
+XC1 top b1   sky130_fd_pr__cap_mim_m3_1 w=27.13 l=27.13    $ 1.49 pF, code 1
+XC2 top b2   sky130_fd_pr__cap_mim_m3_1 w=29.48 l=29.48    $ 1.76 pF
+XC3 top b3   sky130_fd_pr__cap_mim_m3_1 w=32.04 l=32.04    $ 2.07 pF
+XC4 top b4   sky130_fd_pr__cap_mim_m3_1 w=34.82 l=34.82    $ 2.45 pF
+XC5 top b5   sky130_fd_pr__cap_mim_m3_1 w=37.84 l=37.84    $ 2.89 pF
+XC6 top b6   sky130_fd_pr__cap_mim_m3_1 w=41.11 l=41.11    $ 3.41 pF
+XC7 top b7   sky130_fd_pr__cap_mim_m3_1 w=44.67 l=44.67    $ 4.02 pF
 
 * ---------------------------------------------------------------------
 * bottom-plate switches

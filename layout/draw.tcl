@@ -28,7 +28,7 @@ set gm_sizes {
 set gm_resistor_sizes {
     XRD    res_high_po_0p69  226.1  4
     XRK    res_high_po_1p41  194.8  4
-    XRS    res_high_po_0p35  235.7  4
+    XRS    res_high_po_0p35  205.1  4
 }
 
 # ---------------------------------------------------------------------
