@@ -8,11 +8,13 @@ Clarion-biquad design review
 The plan was broken by working concrete cases through it before design
 work started, and again after the architecture changed. Each row below
 gives the failing case, its severity, the fix taken (or the reason for
-none) and the bench or test that now covers it. Figures at tt, ss_cold
-and ff_hot come from the schematic in the CI run of 2026-12-24
-(``.ci/run``). Figures at the supply and temperature crossings, and those
-of references that were tried and not kept, come from ``signoff sim``
-runs of the named bench on the schematic, made outside CI.
+none) and the bench or test that now covers it. Figures in sections 2 to 4 come from
+the first cut's schematic, in the CI run of 2026-12-24 (``.ci/run``) at
+tt, ss_cold and ff_hot and in ``signoff sim`` runs outside CI elsewhere.
+Figures in sections 5 to 7 come from the final tree of 2026-12-25, with
+gm_cell and cmfb extracted, in ``signoff run`` of the project's
+configuration and ``make crossings``, both made outside CI, unless the
+row names another run.
 
 2 Review of the first plan
 ==========================
@@ -121,7 +123,7 @@ on the first-cut schematic.
      - Failing case
      - Fix
      - Covered by
-   * - S1
+   * - Q1
      - blocks the design
      - With the driver holding both inputs at avdd during power-up, every
        sink fed through the followers is off, and a cmfb that trims only
@@ -131,7 +133,7 @@ on the first-cut schematic.
      - row startup_inputs_high (inputs at avdd through the ramp,
        released at 30 us): settled in 1.7, 1.8 and 1.6 us at tt, ss_cold
        and ff_hot
-   * - S2
+   * - Q2
      - fails a row
      - Gm follows mobility times overdrive, so at ss, 3.0 V, 85 C it falls
        to about 0.54 of nominal and a linear trim bank cannot reach
@@ -142,7 +144,7 @@ on the first-cut schematic.
      - rows f3db_trimmed_hot_low and f3db_trimmed_cold_high: the trim
        search reaches 187 kHz at ss, 3.0 V, 85 C, 188 kHz at ff, 3.0 V,
        85 C and 217 kHz at ff, 3.6 V, -40 C
-   * - S3
+   * - Q3
      - wrong figure
      - A startup bench that takes the end of the record as the final
        value accepts a latched common mode as settled.
@@ -185,26 +187,24 @@ come from its own single-device decks, not from the project's cells.
      - fails a row
      - At the hot, low-supply crossing the trim picks 3.4 to 4.0 pF and
        the degeneration drops shrink, so noise reaches 156 to 228 uVrms.
-     - Open, with R1.
-     - noise bench at the crossings (not run yet)
+     - Closed by the second step (F1, S1 below): 141.9 and 145.8 uVrms.
+     - row noise_hot_low
    * - R3
      - fails a row
      - At ff, 3.6 V, -40 C the mirror drop grows faster than the room
        above it, so the input stack leaves saturation and the deviation
        from linearity exceeds 2 %.
-     - Open. The cell bench shows 9.05 % deviation and a saturation margin
-       of -0.19 V at that crossing; freeing headroom in the mirror (a
-       native mirror device) is the candidate fix.
-     - linearity and cell benches at the crossing (outside CI)
+     - Closed by the native mirror of the second step (F2 below): 0.17 %
+       deviation and a chain margin of 0.438 V there.
+     - rows deviation_cold_high and sat_margin_cold_high
    * - R4
      - weakens margin
      - The replica moves vcm by 0.28 to 0.31 V over the supply range, so
        one end of the range leaves the 1.35 to 1.65 V window.
      - Partly fixed. The divider fraction was trimmed to 0.354, which
        brings vcm to 1.640 V at ff_hot; at ff, 3.6 V, -40 C it is still
-       1.706 V. A divider that tracks the threshold met the window
-       everywhere but cost 15 uVrms of noise at ff_hot, so it was not
-       kept.
+       1.706 V. Closed by the second step: vcm is 5/11 of avdd through
+       an attenuator copy, 1.357 to 1.634 V at every corner and crossing.
      - cell and refloop benches print vcm
    * - R5
      - weakens margin
@@ -217,7 +217,7 @@ come from its own single-device decks, not from the project's cells.
      - weakens margin
      - Wide degeneration resistors in the source units add a zero inside
        the common-mode loop's crossover.
-     - The cells use res_high_po_0p35 throughout, and the cmloop bench
+     - The source units keep res_high_po_0p35, and the cmloop bench
        simulates the resistor models in the loop.
      - cmloop bench
    * - R7
@@ -228,3 +228,180 @@ come from its own single-device decks, not from the project's cells.
      - The cmfb gives a DC common-mode loop gain of thousands, far above
        5, at every corner run.
      - cm_loopgain_int1 and the cmfb block runs at the crossings
+
+5 Review of the first cut
+=========================
+
+The first cut was read as a design review, and its cases were then run
+at the crossings. The cases and what the second step did about them are
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - fails a row
+     - Noise at ss and ff, 3.0 V, 85 C of 170.6 and 172.8 uVrms, with Gm
+       of one cell at 4.56 and 5.03 uS and F at 3.14 and 3.48.
+     - Native mirror at k = 0.8, 1.22 times the input current, trim bank
+       2.7 times larger (the design note, sections 1 and 4): 141.9 and
+       145.8 uVrms.
+     - row noise_hot_low
+   * - F2
+     - fails a row
+     - ff, 3.6 V, -40 C: vcm 1.706 V, cell margin -0.19 V, deviation
+       9.05 %, no start-up settled.
+     - vcm at 5/11 of avdd through an attenuator copy, native mirror:
+       vcm 1.633 V, deviation 0.17 %, THD -66.5 dBc, start-up runs other
+       than the 1 ms ramp within 1.5 us.
+     - rows deviation_cold_high, thd_cold_high, startup_quick_cold_high,
+       sat_margin_cold_high
+   * - F3
+     - weakens margin
+     - ff_hot at full scale: least margin -0.048 V at gm3's input device.
+     - Native mirror leaves the input device 0.8 V more room: 0.471 V at
+       ff_hot, at least 0.124 V at every corner and crossing.
+     - rows sat_margin, sat_margin_hot_low, sat_margin_cold_high
+   * - F4
+     - wrong figure
+     - bias_startup measures supply tracking on the 1 ms ramp; a
+       reference current with a supply sensitivity near 3 cannot settle
+       within 20 us.
+     - None: the reference still follows avdd, as the window of vcm
+       requires. Remeasured 30.2 to 43.0 us at the corners and 31.1 to
+       45.1 us at the crossings.
+     - bias_startup, pending with its analysis
+   * - F5
+     - weakens margin
+     - The passives crossings had not been run.
+     - Run with every block's shortest bench (the crossing record); ff
+       with high passives became the corner ff_high_rc, ss with low
+       passives is listed (noise 159.2 uVrms).
+     - make crossings; corner ff_high_rc; pending
+   * - F6
+     - weakens margin
+     - Supply current 382 uA at ff_hot.
+     - Reported: 346.3 uA at tt, 451.4 uA at ff_hot (supply bench,
+       ``signoff sim``) and 536 uA at ff, 3.6 V, -40 C. No row bounds
+       them.
+     - supply bench at the crossings
+   * - F7
+     - wrong figure
+     - The plan gave an old trim bank and noise budget.
+     - The design note gives the bank (8.27 pF x 1.18^code) and the
+       noise-after-trim law; the pending row on the plan text is gone.
+     - the design note
+
+6 Review of the plan for the second step
+========================================
+
+The cases found in the plan for the second step are listed in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - blocks the design
+     - F / Gm of 0.69 per uS at the hot, low-supply crossings against
+       about 0.47; no single lever gets there.
+     - A combination worked in the design note: k from 0.377 to 0.8
+       (Gm per microampere 1.7 times), native mirror, 1.22 times the
+       current, 2.7 times the capacitance. Sizes were frozen before the
+       gm_cell layout was drawn, and redrawn by the layout script's table
+       after each later resize.
+     - rows noise_hot_low, noise
+   * - S2
+     - fails a row
+     - Benches that read devices by instance path break on extraction.
+     - The supply deck reads no device; the margin benches find every
+       signal device by its model and nets in the netlist that signoff
+       simulates, extracted or not.
+     - supply_current and sat_margin rows on the extracted core;
+       tests/test_measure_margin.py
+   * - S3
+     - fails a row
+     - ss with low resistors at 3.0 V, 85 C and ff with high resistors at
+       3.6 V, -40 C bound noise and headroom.
+     - ff_high_rc mended and kept as a corner; ss_low_rc listed at
+       159.2 uVrms after three sizings (design failures, entry 9).
+     - corner ff_high_rc; pending
+   * - S4
+     - wrong figure
+     - A circuit fault in a drawn cell stops mattering once extracted.
+     - The planted fault swaps sense and reference of integ1's cmfb, a
+       level that stays schematic; measure.loop now reads a loop below
+       unity, so cm_loopgain_int1 gives 1.2e-11 under the fault.
+     - [[fault]] cmfb_sense_swapped, faults check
+   * - S5
+     - weakens margin
+     - The trim pick adds up to 4 % of noise.
+     - The hot, low-supply noise is 145.8 uVrms at a 199 kHz pick and
+       141.9 uVrms at 200.5 kHz, so the worst pick (217 kHz) gives about
+       151 uVrms at ff, 3.0 V, 85 C: the budget of 144 uVrms at a
+       centred pick is missed by 2 uVrms and is listed.
+     - rows noise_hot_low; pending
+
+7 Review of the changed plan of the second step
+===============================================
+
+The architecture changed again (native mirror, k = 0.8, the reference at
+5/11 of avdd, half the bias core, fewer buffer sinks). A fresh review of
+the specification and the design note, with its own decks on a copy of
+the netlists, reported the cases below. Its figures are its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - fails a row
+     - Untrimmed cut-off 310 to 345 kHz at ff, 3.6 V, -40 C and 125 to
+       140 kHz at ss, 3.0 V, 85 C: Gm spans 2.2:1 and the MIM corner
+       1.26:1 against a 2:1 window.
+     - None within the vcm window (the design note, section 3). The
+       locked row holds at every project corner (276.5 kHz at
+       ff_high_rc after 1.5 % more capacitance); the crossings give
+       118.4 and 349.9 kHz and are listed.
+     - f3db_untrimmed; make crossings; pending
+   * - N2
+     - fails a row
+     - Noise at ss with low resistors, 3.0 V, 85 C: 152 to 161 uVrms.
+     - Listed after three sizings; 159.2 uVrms on the final tree.
+     - make crossings; pending
+   * - N3
+     - blocks the design
+     - ff, 3.6 V, -40 C, high passives: both node common modes in a
+       22 us limit cycle after the 10 us ramp, at codes 000 and 011.
+     - Bias unit from 5 to 6.7 uA at typical, source drops 0.87 of
+       before; a start-up run at code 000 was added. 2.6 and 3.1 us at
+       ff_high_rc.
+     - bias_startup and startup_quick rows at ff_high_rc and the
+       crossings
+   * - N4
+     - weakens margin
+     - The source-bias device MK of cm_ref is in triode at the cold,
+       high-supply end, so vbp carries less current and the cmfb makes
+       up the rest.
+     - Not fixed: its vds - vdsat is -0.20 V at ff_high_rc and 0.03 V at
+       ss, 3.6 V, -40 C (a scratch op deck). The chain margin (0.124 V),
+       the common-mode loop (64.3 degrees) and the start-up hold there,
+       and the case is listed.
+     - pending

@@ -6,7 +6,8 @@ Each entry gives what failed, its cause and the fix. Figures are from the
 schematic, in ``signoff sim`` runs of the named bench and corner made while
 designing. The final figures of entries 2 and 5 at tt, ss_cold and ff_hot
 are those of the CI run of 2026-12-24 (``.ci/run``), as is the resized
-cell of entry 1.
+cell of entry 1. Entries 7 to 13 come from runs made while designing the
+second step, on the schematic unless they name the extracted core.
 
 1 Noise figure read as 13.7 mVrms
 =================================
@@ -83,4 +84,102 @@ its overdrive grows with avdd and with a falling threshold, and the input
 stack (PMOS, mirror diode and its resistor) has no room left at 3.6 V.
 Reference 3 above held vcm inside its window at every corner and crossing
 with the mirror resistors shortened, but raised the noise at ff_hot from
-148 to 162 uVrms, so it was not kept. Not fixed yet.
+148 to 162 uVrms, so it was not kept. Fixed in the second step (entries 7
+and 8): vcm is now 5/11 of avdd, 1.634 V at ff, 3.6 V, -40 C, and the
+deviation there is 0.18 %.
+
+7 Reference loop dead at 3.6 V and -40 C
+========================================
+
+The first crossing runs of every bench (``make crossings``) found the
+whole chain dead at ss, 3.6 V, -40 C, at ff with high resistors and
+capacitors at the same point, and at tt, 3.6 V, -40 C: vcm near 1.04 V,
+the replica loop gain 0.002 and the Gm of one cell 0.02 uS. The replica
+input device in cm_ref was in triode (vds 0.59 V against vdsat 1.42 V),
+because the g5v0d10v5 mirror diode and its cold, high resistor took
+3.0 V. An early version of the mended reference failed the same way
+through its comparison device, a source copy on vbp, which fell into
+triode at ss, 3.6 V, -40 C. The mirror is now native (0.32 V of vgs
+instead of 1.14 V), and the comparison node uses two equal PMOS devices
+at the replica and reference gate levels.
+
+8 Noise at the hot, low-supply crossings
+========================================
+
+At ss and ff, 3.0 V, 85 C the first cut gave 170.6 and 172.8 uVrms
+against 150, with F / Gm near 0.69 per uS. The spread of the input
+device current is fixed by the vcm window (the design note, section 3),
+so the cure was more Gm per unit of current and more capacitance: a
+native mirror at k = 0.8, 1.22 times the input current and a trim bank
+2.68 times larger. Four sizings were run before the one kept (noise bench
+at ff, 3.0 V, 85 C): k = 0.8 alone 151.7 uVrms, with the followers at
+L = 1 um 158.3 (at lower current), with 1.15 times the current 147.7, and
+the final sizing 145.4.
+
+9 Passives against transistors
+==============================
+
+ff transistors with high resistors and capacitors at 3.6 V, -40 C gave a
+least saturation margin of -0.007 V (sink of gm3, margin bench). The
+mirror drops were cut to 0.9 of the first sizing and the input current
+raised to 1.22 times, which gives 0.116 V there, and the case became the
+project corner ff_high_rc.
+
+ss transistors with low resistors and capacitors at 3.0 V, 85 C give
+more than 150 uVrms, because every resistor drop falls by 15 % and the
+resistors carry two thirds of the noise power. Three sizings were run
+(noise bench, worst pick of the trim): 161.0 uVrms with 1.15 times the
+input current, 156.2 uVrms with 1.22 times, and 160.2 uVrms with 1.22
+times and the shorter mirror resistors kept for the previous case.
+Recovering the 8 % of noise power needs about 25 uA more at typical,
+which the 350 uA supply row does not allow. The case is listed as
+unmet.
+
+10 Common-mode limit cycle at ff, 3.6 V, -40 C with high passives
+===============================================================
+
+A fresh review of the changed plan found that, with the bias unit at
+2.8 uA (cold, high resistors), both node common modes oscillated by 0.8 to 1.2 V with a
+22 us period after the 10 us ramp. The startup bench confirmed it (the
+fast ramp, the held-high inputs and the full-scale input never settled
+within 50 us). The larger transconductors load the cmfb output with 2.9
+times the source gate area, and the cmfb, which was not resized, is the
+likely limit; that was not simulated apart. The bias core resistor was cut from 34 to 30 um (6.7 uA per unit
+at typical), which settles the same runs in 9.4 to 12.2 us. A 28 um
+resistor settled them in 7.0 to 9.6 us, but by arithmetic its larger
+unit current would take the supply past 350 uA at typical. The startup
+bench now also runs the fast ramp at code 000, where the review saw the
+oscillation first.
+
+11 Fault not caught through a dead loop
+======================================
+
+With the cmfb sense and reference inputs exchanged, node 1 latches and
+the cmloop bench reads a loop gain near 1e-11 with no defined phase.
+measure.loop refused the reading, the run gave no value, and a run with
+no value is no catch. measure.loop now reports a loop below unity at DC
+by its magnitude, and prints no margin when |T| never crosses 1, so the
+row cm_loopgain_int1 reads 1.2e-11 under the fault.
+
+12 Layout against schematic
+===========================
+
+The kit picks a model by finger width. Splitting each 12.88 um input
+device in two for the common-centroid pair moved it to another bin, so
+the schematic now has the same two halves. Each resistor segment adds a
+contact head of about 2 kOhm; ten segments on the mirror resistors took
+the deviation at ff_hot to 2.5 %, so the mirror resistors keep few
+segments. Extraction moves the mirror pole down by about 22 % (5.2 MHz
+at tt), mostly from the dp and dn wiring.
+
+13 Offset of the untrimmed chain
+================================
+
+With the native mirror the offset sigma rose to 13.2 mV at tt (30
+samples). A one-device-at-a-time sensitivity run gave 69 % of the
+variance to the sink resistors: the degenerated mirror's current follows
+its resistor almost one for one, and the 0.35 um sink resistor was only
+15 um2. The sinks now use res_high_po_1p41 and the diodes 0p69 at the
+same resistance, which gives 6.35 mV against the 5 mV stretch row.
+res_high_po_2p85 sinks gave 5.96 mV for 55 % more cell area and moved
+the trim pick at ss_cold, so they were not kept.

@@ -8,11 +8,12 @@ on a 3.0 to 3.6 V analog supply from -40 to 85 C.
 
 Each transconductor is an open-loop pseudo-differential V-I converter. A
 native source follower attenuates each input onto the gate of a PMOS whose
-source is at avdd, and a degenerated NMOS mirror carries the PMOS drain
-current to the integrating node. The pair has no tail, so its error follows
-the alpha-power law of the input device instead of the limited linear range
-of a differential pair. The reference for both common-mode loops comes from
-a replica of one input half-circuit.
+source is at avdd, and a degenerated native NMOS mirror carries the PMOS
+drain current to the integrating node. The pair has no tail, so its error
+follows the alpha-power law of the input device instead of the limited
+linear range of a differential pair. The reference for both common-mode
+loops comes from a replica of one input half-circuit, which holds vcm at
+5/11 of avdd.
 
 ## 1 Block diagram
 
@@ -26,7 +27,8 @@ the band-pass response and node 2 the low-pass output.
               (1.17)     trim_cap    (gm2)        trim_cap                      follower,         2 pF SAR
                  ^       cmfb                     cmfb                          switch            load
                  +-- gm_damp (1.41, crossed, node 1 to node 1)
- bias_core ---> cm_ref ---> vcm (reference of both cmfb, pin)     sample ---> clock driver ---> switch
+ cm_ref ---> vcm (5/11 avdd, reference of both cmfb, pin), vbp (sources)
+ bias_core ---> vbn (cmfb, follower sinks)                         sample ---> clock driver ---> switch
 ```
 
 The pins of the top cell clarion_biquad are listed in the next table.
@@ -40,81 +42,120 @@ The pins of the top cell clarion_biquad are listed in the next table.
 | sample | input | avdd logic | 1 MS/s track clock, high = track |
 | outp, outn | output | | to the SAR sampling capacitors, 2 pF per side |
 
-Each integrating node has a geometric capacitor bank of 3.04 pF times 1.18
+Each integrating node has a geometric capacitor bank of 8.27 pF times 1.18
 to the power of the code per side, which covers Gm from 0.61 to 1.94 times
-nominal. Three of the four source units of every transconductor are driven
+nominal (16.2 uS). Three of the four source units of every transconductor are driven
 by the node's common-mode amplifier, so that the loops can pull both nodes
 down from avdd.
 
 ## 2 Results
 
-The figures below come from the schematic, with junction areas and
-estimated wire loads, in the CI run (`.ci/run`) of 2026-12-24, which ran
-`signoff run signoff/clarion_biquad.toml` in 4 min 38 s on 8 cores and
-ended SIGNOFF OPEN. No block is drawn yet. The supply
-current is specified at typical only, and the alias rejection is judged at
-typical because the untrimmed corners move the cut-off.
+The figures below come from `signoff run signoff/clarion_biquad.toml`
+on the final tree of 2026-12-25, run outside CI with 6 cores (spec check
+505 s), which ended SIGNOFF OPEN. CI repeats the same run. gm_cell and
+cmfb are simulated from their extracted layouts (capacitance only), and
+the other cells from their schematics with junction areas and estimated
+wire loads. The supply current is specified at typical only, and the
+alias rejection is judged at typical because the untrimmed corners move
+the cut-off.
 
-The rows of the specification and the project's own rows are listed in
-the next table. Crossing rows run at ss and ff at 3.0 V, 85 C and at ff at
-3.6 V, -40 C, and their figures stand in the column of the corner whose
-transistors they use.
+The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
+capacitors high), ff_hot (3.6 V, 85 C, low) and ff_high_rc, the project's
+own corner of ff transistors with high resistors and capacitors at 3.6 V
+and -40 C, where the mirror and source drops are largest. The rows of the
+specification and the project's own rows are listed in the next table.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | ff_high_rc | Status |
+|---|---|---|---|---|---|---|
+| thd (dBc) | at most -40 | -65.2 | -60.5 | -62.5 | -62.6 | met |
+| thd_mismatch (dBc) | at most -40 | -65.8 to -63.8, 10 samples | | | | met |
+| deviation (%) | at most 2.0 | 0.19 | 0.33 | 0.12 | 0.20 | met |
+| f3db_untrimmed (kHz) | 140 to 280 | 198.5 | 180.5 | 222.6 | 276.5 | met |
+| f3db_trimmed (kHz) | 180 to 220 | 198.5 | 214.9 | 187.3 | 195.5 | met |
+| noise (uVrms) | at most 150 | 104.1 | 88.9 | 116.1 | 66.2 | met |
+| cm_pm_int1 (deg) | at least 55 | 70.0 | 69.3 | 70.1 | 64.3 | met |
+| cm_pm_int2 (deg) | at least 55 | 71.5 | 70.7 | 71.8 | 65.2 | met |
+| supply_current (uA) | at most 350 | 346.3 | | | | met |
+| model_thd_error (dB) | at most 3 | | | | | pending, no model yet |
+| buffer_rout (kOhm) | at most 27 | 7.19 | 8.48 | 5.96 | 8.78 | met |
+| passband_gain (dB) | -1.0 to 1.0 | 0.01 | -0.16 | 0.01 | 0.06 | met |
+| alias_rejection (dB) | at least 20 | 25.7 | | | | met |
+| cm_loopgain_int1 (V/V) | at least 5 | 7831 | 14000 | 4370 | 8945 | met |
+| cm_loopgain_int2 (V/V) | at least 5 | 5.7e5 | 3.4e5 | 2.8e5 | 8.1e5 | met |
+| ref_loop_pm (deg) | at least 45 | 89.5 | 89.5 | 89.4 | 89.6 | met |
+| bias_startup (us) | at most 20 | 32.5 | 43.0 | 30.2 | 31.8 | missed, pending |
+| thd_stretch (dBc) | at most -50 | -65.2 | | | | met (stretch) |
+| offset_sigma (mV) | at most 5 | 6.92, sigma of 30 samples | | | | missed (stretch) |
+| startup_inputs_high (us) | at most 20 | 1.63 | 1.72 | 1.51 | 6.04 | met |
+| startup_full_scale (us) | at most 20 | 0.80 | 3.47 | 0.64 | 3.37 | met |
+| sat_margin (V) | at least 0.1 | 0.489 | 0.473 | 0.471 | 0.124 | met |
+
+The project's rows at the crossings of the supply and temperature ranges
+are listed in the next table, from the same run. ss and ff name the
+transistors, with the passives of ss_cold and ff_hot.
+
+| Row | Limit | ss, 3.0 V, 85 C | ff, 3.0 V, 85 C | ff, 3.6 V, -40 C | Status |
 |---|---|---|---|---|---|
-| thd (dBc) | at most -40 | -52.0 | -57.2 | -44.7 | met |
-| thd_mismatch (dBc) | at most -40 | -53.8 to -46.5, 10 samples | | | met |
-| deviation (%) | at most 2.0 | 0.65 | 0.43 | 1.61 | met |
-| f3db_untrimmed (kHz) | 140 to 280 | 212.4 | 182.4 | 244.5 | met |
-| f3db_trimmed (kHz) | 180 to 220 | 212.4 | 217.1 | 205.9 | met |
-| noise (uVrms) | at most 150 | 133.5 | 116.4 | 147.7 | met |
-| cm_pm_int1 (deg) | at least 55 | 73.2 | 72.6 | 73.4 | met |
-| cm_pm_int2 (deg) | at least 55 | 68.5 | 67.4 | 69.0 | met |
-| supply_current (uA) | at most 350 | 272.3 | | | met |
-| model_thd_error (dB) | at most 3 | | | | pending, no model yet |
-| buffer_rout (kOhm) | at most 27 | 4.74 | 5.39 | 4.15 | met |
-| passband_gain (dB) | -1.0 to 1.0 | -0.01 | -0.11 | -0.01 | met |
-| alias_rejection (dB) | at least 20 | 24.8 | | | met |
-| cm_loopgain_int1 (V/V) | at least 5 | 9515 | 16677 | 5564 | met |
-| cm_loopgain_int2 (V/V) | at least 5 | 6.8e5 | 5.7e5 | 3.2e5 | met |
-| ref_loop_pm (deg) | at least 45 | 84.6 | 85.5 | 84.5 | met |
-| bias_startup (us) | at most 20 | 33.8 | 37.2 | 31.1 | missed, pending |
-| thd_stretch (dBc) | at most -50 | -52.0 | | | met (stretch) |
-| offset_sigma (mV) | at most 5 | 10.8, sigma of 30 samples | | | missed (stretch) |
-| startup_inputs_high (us) | at most 20 | 1.75 | 1.83 | 1.61 | met |
-| startup_full_scale (us) | at most 20 | 4.18 | 6.60 | 2.27 | met |
-| f3db_trimmed_hot_low (kHz) | 180 to 220 | | 187.5 | 188.1 | met |
-| f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 217.0 | met |
+| noise_hot_low (uVrms) | at most 150 | 141.9 | 145.8 | | met |
+| f3db_trimmed_hot_low (kHz) | 180 to 220 | 200.5 | 199.1 | | met |
+| sat_margin_hot_low (V) | at least 0.1 | 0.326 | 0.250 | | met |
+| startup_quick_hot_low (us) | at most 20 | 2.12 | 1.38 | | met |
+| f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 208.6 | met |
+| sat_margin_cold_high (V) | at least 0.1 | | | 0.438 | met |
+| deviation_cold_high (%) | at most 2.0 | | | 0.17 | met |
+| thd_cold_high (dBc) | at most -40 | | | -66.5 | met |
+| startup_quick_cold_high (us) | at most 20 | | | 1.54 | met |
 
-The cell and supply benches of the same CI run give the figures that no row
-judges, listed in the next table.
+The cell benches give the figures that no row judges, listed in the next
+table. They come from `signoff sim` runs of the cell, cell_margin and
+refloop benches on the same tree, with gm_cell extracted.
 
-| Figure | tt | ss_cold | ff_hot | Budget |
+| Figure | tt | ss_cold | ff_hot | ff_high_rc |
 |---|---|---|---|---|
-| Gm (uS) | 6.37 | 6.20 | 6.51 | 6.3 |
-| excess noise factor F | 2.72 | 2.58 | 2.92 | below 2.2 at 85 C |
-| 1/f corner (kHz) | 2.59 | 2.25 | 2.96 | below 1 |
-| mirror pole (MHz) | 4.44 | 4.19 | 4.71 | above 4 |
-| vcm (V) | 1.577 | 1.510 | 1.640 | 1.35 to 1.65 |
-| current, both halves (uA) | 40.6 | 28.1 | 53.6 | |
-| least saturation margin in the chain at full scale (V) | 0.065 | 0.240 | -0.048 | 0.15 to spare |
+| Gm (uS) | 16.23 | 16.81 | 16.16 | 25.09 |
+| excess noise factor F | 4.14 | 3.77 | 4.55 | 2.82 |
+| 1/f corner (kHz) | 2.54 | 2.58 | 2.59 | 5.12 |
+| mirror pole (MHz) | 5.40 | 5.22 | 5.70 | 6.78 |
+| vcm (V) | 1.496 | 1.360 | 1.631 | 1.634 |
+| current, both halves (uA) | 59.9 | 46.8 | 73.6 | 99.5 |
+| least cell margin at the swing extremes (V) | 0.416 | 0.372 | 0.481 | -0.063 |
 
-The last line comes from the supply bench, which tracks |vds| - |vdsat| of
-every signal device through full-scale transients at 50 and 200 kHz. The
-noise of the sampler's clocked switching is not simulated, because ngspice
-has no periodic noise analysis, so the noise row is the continuous-time
-path into the SAR capacitors with the switch in track.
+The cell margin pairs the extreme input with the extreme output in all
+four ways, which the integrators never do, since the node lags the cell
+current by 90 degrees. The margin rows judge the whole chain at full scale
+through transients at 50 and 200 kHz. The plan's budget of F below 2.2 no
+longer applies as written, because Gm per microampere is 1.7 times the
+first cut's; the noise rows constrain F / Gm. The noise of the sampler's
+clocked switching is not simulated, because ngspice has no periodic noise
+analysis, so the noise row is the continuous-time path into the SAR
+capacitors with the switch in track.
 
-Every open item, with its measured figure and its reason, is listed in
-`signoff/pending`, which CI prints. The main ones are the start-up row,
-which the 1 ms supply ramp misses because the reference current follows
-avdd by design, the behavioural model, the layout of gm_cell and cmfb, and
-the runs at the supply and temperature crossings.
+gm_cell and cmfb are drawn by `layout/draw.tcl` with Magic's device
+generators. Both pass DRC in the kit's KLayout deck and in Magic's full
+rules and match their schematics in LVS, in `signoff run` of
+signoff/gm_cell.toml and signoff/cmfb.toml. gm_cell is 101.7 um by
+206.9 um, with the input pair in a two-by-two common-centroid array with
+dummies, the mirror diodes and sinks interdigitated, and a guard ring.
+
+![gm_cell layout](doc/gm_cell_layout.png)
+
+![cmfb layout](doc/cmfb_layout.png)
+
+The design of the second step (native mirror, k = 0.8, the reference at
+5/11 of avdd) is described in the design note, the crossing runs in the
+crossing record, the review cases in the design review and the failures
+met in the list of design failures, all under doc/. Every open item, with its measured
+figure and its reason, is listed in `signoff/pending`, which CI prints.
+The main ones are the start-up row, which the 1 ms supply ramp misses
+because the reference current follows avdd by design, the behavioural
+model, and ss transistors with low passives at 3.0 V and 85 C, where the
+noise is above 150 uVrms.
 
 ## 3 Set-up
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-NumPy, and `signoff`, the project's sign-off command. The last line that
+The project needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`,
+Python 3 with NumPy, `$PYTHON_EXE` with the klayout module (for the layout
+pictures), and `signoff`, the project's sign-off command. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 The main job runs the whole chain at typical, from a supply ramp, and prints
@@ -126,8 +167,12 @@ The tests of the measurement code and of the kit's noise models are run by:
 
     python3 -m pip install pytest && make test
 
-`make BENCH CORNER=ss_cold` runs one testbench at one corner, `make tables`
-regenerates the gm/ID tables, and `make signoff` runs the whole sign-off.
+`make layout` draws gm_cell and cmfb into build/layout, which every
+configuration reads, so it comes before any simulation. `make BENCH
+CORNER=ss_cold` runs one testbench at one corner, `make tables`
+regenerates the gm/ID tables, `make signoff` runs the whole sign-off, and
+`make -j 2 crossings` runs each block's shortest bench at every crossing
+(about 9 minutes, not part of CI).
 
 ## 4 Contents
 
@@ -139,6 +184,8 @@ The design files are arranged as shown in the next table.
 | benches/ | one ngspice testbench per row, the chain fixture and the trim search |
 | measure/ | Python measurements that a deck cannot make (held-sample tones, loop margin, settling) |
 | tables/ | gm/ID tables, generated by tools/gmid_tables.py |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | design review and design failures |
-| tests/ | tests of the measurement code and of the kit's noise models |
+| layout/ | the Magic script that draws gm_cell and cmfb, and the picture script |
+| crossings/ | the configuration of the passives crossing that CI does not run |
+| signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
+| doc/ | design note, crossing runs, design review, design failures, layout pictures |
+| tests/ | tests of the measurement code and of the kit's noise models; tests/faults holds the planted faults |
