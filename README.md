@@ -51,8 +51,9 @@ down from avdd.
 ## 2 Results
 
 The figures below come from `signoff run signoff/clarion_biquad.toml`
-on the final tree of 2026-12-25, run outside CI with 6 cores (spec check
-505 s), which ended SIGNOFF OPEN. CI repeats the same run. gm_cell and
+on the final tree of 2026-12-25. A run outside CI with 6 cores and the
+CI run on a clean clone (`.ci/run`, 8 min 33 s in all on 8 cores) gave
+the same figures and ended SIGNOFF OPEN. gm_cell and
 cmfb are simulated from their extracted layouts (capacitance only), and
 the other cells from their schematics with junction areas and estimated
 wire loads. The supply current is specified at typical only, and the
