@@ -194,29 +194,24 @@ proc gate_offset {type} {
 }
 
 # One subcell per distinct device, centred on its origin
-proc device_cell {type w l nf} {
-    set name [string map {. p} "${type}_w${w}_l${l}_f${nf}"]
-    if {[lsearch [cellname list allcells] $name] >= 0} {return $name}
-    load $name
-    box values 0 0 0 0
-    set defaults [sky130::sky130_fd_pr__${type}_defaults]
-    set params [dict merge $defaults [dict create w $w l $l nf $nf \
-        guard 0 topc 1 botc 1]]
-    sky130::sky130_fd_pr__${type}_draw $params
-    save $name
-    return $name
-}
-
-proc resistor_cell {model l} {
-    set name [string map {. p} "${model}_l${l}"]
+proc generated_cell {name model params} {
     if {[lsearch [cellname list allcells] $name] >= 0} {return $name}
     load $name
     box values 0 0 0 0
     set defaults [sky130::sky130_fd_pr__${model}_defaults]
-    set params [dict merge $defaults [dict create l $l nx 1 guard 0]]
-    sky130::sky130_fd_pr__${model}_draw $params
+    sky130::sky130_fd_pr__${model}_draw [dict merge $defaults $params]
     save $name
     return $name
+}
+
+proc device_cell {type w l nf} {
+    generated_cell [string map {. p} "${type}_w${w}_l${l}_f${nf}"] $type \
+        [dict create w $w l $l nf $nf guard 0 topc 1 botc 1]
+}
+
+proc resistor_cell {model l} {
+    generated_cell [string map {. p} "${model}_l${l}"] $model \
+        [dict create l $l nx 1 guard 0]
 }
 
 # The generator caps the MIM at 30 um a side, so it is drawn directly.
