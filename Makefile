@@ -5,8 +5,11 @@ CONFIG  := signoff/clarion_biquad.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := thd linearity ac trim noise cmloop refloop startup supply margin buffer system offset cell cell_margin
+LAYOUTS := build/layout/gm_cell.gds build/layout/cmfb.gds
+MODULES := gm_fit follower_fit vcm_fit bank_switch
+OSDI    := $(MODULES:%=build/model/%.osdi)
 
-.PHONY: all tables test signoff main pending crossings layout $(BENCHES)
+.PHONY: all tables test signoff main pending crossings layout model model_bench $(BENCHES)
 
 all: test signoff
 
@@ -15,23 +18,37 @@ tables:
 	$(PYTHON) tools/gmid_tables.py --out tables
 
 # one bench at one corner: make noise CORNER=ff_hot
-$(BENCHES):
+$(BENCHES): $(LAYOUTS) $(OSDI)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# model bench at one corner: make model_bench CORNER=ff_hot
+model_bench: $(LAYOUTS) $(OSDI)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 # whole chain at the typical corner, gain and alias rejection
-main:
+main: $(LAYOUTS)
 	signoff sim $(CONFIG) system --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(LAYOUTS) $(OSDI)
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
+# behavioural model, one OSDI file per Verilog-A module
+model: $(OSDI)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # gm_cell and cmfb layouts into build/layout, and their pictures in doc
+$(LAYOUTS) &: layout/draw.tcl
+	$(MAKE) layout
+
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl </dev/null
 	for cell in gm_cell cmfb; do \
@@ -68,7 +85,7 @@ CROSS_LINE  := [A-Za-z0-9_]+=$(CROSS_VALUE)(\.\.$(CROSS_VALUE))?
 # missed rows still counts as run. It is marked FAILED when its first
 # line is not a clean figure line, or when it printed anything besides
 # its row verdicts.
-$(CROSS_RUNS): build/crossings/%.txt:
+$(CROSS_RUNS): build/crossings/%.txt: $(LAYOUTS) $(OSDI)
 	@mkdir -p $(@D)
 	@bench=$(*D); log=build/crossings/$*.log; \
 	/usr/bin/time -f '%U %S' -o build/crossings/$*.cpu \

@@ -14,14 +14,7 @@
 * ---------------------------------------------------------------------
 * fixed part and increments
 * ---------------------------------------------------------------------
-XC0 top avss sky130_fd_pr__cap_mim_m3_1 w=62.58 l=62.58    $ 7.87 pF
-XC1 top b1   sky130_fd_pr__cap_mim_m3_1 w=27.13 l=27.13    $ 1.49 pF, code 1
-XC2 top b2   sky130_fd_pr__cap_mim_m3_1 w=29.48 l=29.48    $ 1.76 pF
-XC3 top b3   sky130_fd_pr__cap_mim_m3_1 w=32.04 l=32.04    $ 2.07 pF
-XC4 top b4   sky130_fd_pr__cap_mim_m3_1 w=34.82 l=34.82    $ 2.45 pF
-XC5 top b5   sky130_fd_pr__cap_mim_m3_1 w=37.84 l=37.84    $ 2.89 pF
-XC6 top b6   sky130_fd_pr__cap_mim_m3_1 w=41.11 l=41.11    $ 3.41 pF
-XC7 top b7   sky130_fd_pr__cap_mim_m3_1 w=44.67 l=44.67    $ 4.02 pF
+Xplates top b1 b2 b3 b4 b5 b6 b7 avss trim_plates
 
 * ---------------------------------------------------------------------
 * bottom-plate switches
@@ -102,5 +95,24 @@ XI7n  th7 nth7 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 * wire load estimates
 * ---------------------------------------------------------------------
 Cwtop top avss 30f
+
+.ends
+
+* ---------------------------------------------------------------------
+* trim_plates  MIM plates of one bank
+* ---------------------------------------------------------------------
+* A subcircuit of its own, so the behavioural model switches the same
+* plates. b1 to b7 are the bottom plates of the increments.
+
+.subckt trim_plates top b1 b2 b3 b4 b5 b6 b7 avss
+
+XC0 top avss sky130_fd_pr__cap_mim_m3_1 w=62.58 l=62.58    $ 7.87 pF
+XC1 top b1   sky130_fd_pr__cap_mim_m3_1 w=27.13 l=27.13    $ 1.49 pF, code 1
+XC2 top b2   sky130_fd_pr__cap_mim_m3_1 w=29.48 l=29.48    $ 1.76 pF
+XC3 top b3   sky130_fd_pr__cap_mim_m3_1 w=32.04 l=32.04    $ 2.07 pF
+XC4 top b4   sky130_fd_pr__cap_mim_m3_1 w=34.82 l=34.82    $ 2.45 pF
+XC5 top b5   sky130_fd_pr__cap_mim_m3_1 w=37.84 l=37.84    $ 2.89 pF
+XC6 top b6   sky130_fd_pr__cap_mim_m3_1 w=41.11 l=41.11    $ 3.41 pF
+XC7 top b7   sky130_fd_pr__cap_mim_m3_1 w=44.67 l=44.67    $ 4.02 pF
 
 .ends

@@ -1,0 +1,50 @@
+* ---------------------------------------------------------------------
+* biquad_model.spice  behavioural filter from the fitted modules
+* ---------------------------------------------------------------------
+* Pins as clarion_biquad. The four transconductors, the follower pair and
+* vcm are Verilog-A modules whose .model cards come from the fit at the
+* same corner. The banks keep the kit's MIM plates of trim_cap behind
+* ideal thermometer switches, and the sampling switch is the kit's
+* transistors, as in the transistor chain.
+
+.subckt biquad_model inp inn outp outn vcm trim0 trim1 trim2 sample avdd avss
+
+* common-mode reference
+Nref vcm avss vcm_model
+
+* two-integrator loop
+Ngm1 inp inn n1p n1n vcm gm_in_model
+Ngm3 n2n n2p n1p n1n vcm gm_cell_model
+Ngm4 n1n n1p n1p n1n vcm gm_damp_model
+Ngm2 n1p n1n n2p n2n vcm gm_cell_model
+
+* capacitor banks
+Xc1p n1p trim0 trim1 trim2 avdd avss bank_model
+Xc1n n1n trim0 trim1 trim2 avdd avss bank_model
+Xc2p n2p trim0 trim1 trim2 avdd avss bank_model
+Xc2n n2n trim0 trim1 trim2 avdd avss bank_model
+
+* output follower and sampling switch
+Nbuf n2p n2n fp fn vcm follower_model
+Xsw  fp fn sample outp outn avdd avss out_switch
+
+* wire load estimates, those of integ1, integ2 and the top cell
+Cwn1p n1p avss 100f
+Cwn1n n1n avss 100f
+Cwn2p n2p avss 90f
+Cwn2n n2n avss 90f
+Cwfp  fp  avss 15f
+Cwfn  fn  avss 15f
+
+.ends
+
+* ---------------------------------------------------------------------
+* bank_model  trim_cap's plates behind ideal bottom-plate switches
+* ---------------------------------------------------------------------
+.model bank_model_switch bank_switch ron=700
+
+.subckt bank_model top t0 t1 t2 avdd avss
+Xplates top b1 b2 b3 b4 b5 b6 b7 avss trim_plates
+Nsw b1 b2 b3 b4 b5 b6 b7 t0 t1 t2 avdd avss bank_model_switch
+Cwtop top avss 30f
+.ends
