@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := thd linearity ac trim noise cmloop refloop startup supply margin buffer system offset cell cell_margin
 LAYOUTS := build/layout/gm_cell.gds build/layout/cmfb.gds
-MODULES := gm_fit follower_fit vcm_fit bank_switch
+MODULES := gm_fit follower_fit vcm_fit thermometer
 OSDI    := $(MODULES:%=build/model/%.osdi)
 
 .PHONY: all tables test signoff main pending crossings layout model model_bench $(BENCHES)

@@ -12,23 +12,9 @@
 .subckt trim_cap top t0 t1 t2 avdd avss
 
 * ---------------------------------------------------------------------
-* fixed part and increments
+* plates and bottom-plate switches
 * ---------------------------------------------------------------------
-Xplates top b1 b2 b3 b4 b5 b6 b7 avss trim_plates
-
-* ---------------------------------------------------------------------
-* bottom-plate switches
-* ---------------------------------------------------------------------
-* about 700 Ohm at 3.0 V of gate drive, so the largest increment settles
-* with a 2.8 ns time constant and the switch adds less than 0.1 degree at
-* 200 kHz
-XS1 b1 th1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2 b2 th2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS3 b3 th3 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS4 b4 t2  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS5 b5 th5 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS6 b6 th6 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS7 b7 th7 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xarray top th1 th2 th3 t2 th5 th6 th7 avss trim_array
 
 * ---------------------------------------------------------------------
 * thermometer decoder
@@ -99,13 +85,15 @@ Cwtop top avss 30f
 .ends
 
 * ---------------------------------------------------------------------
-* trim_plates  MIM plates of one bank
+* trim_array  MIM plates and bottom-plate switches of one bank
 * ---------------------------------------------------------------------
-* A subcircuit of its own, so the behavioural model switches the same
-* plates. b1 to b7 are the bottom plates of the increments.
+* A subcircuit of its own, so the behavioural model drives the same
+* plates and switches from its own decoder. s1 to s7 are the switch
+* gates of the increments.
 
-.subckt trim_plates top b1 b2 b3 b4 b5 b6 b7 avss
+.subckt trim_array top s1 s2 s3 s4 s5 s6 s7 avss
 
+* fixed part and increments
 XC0 top avss sky130_fd_pr__cap_mim_m3_1 w=62.58 l=62.58    $ 7.87 pF
 XC1 top b1   sky130_fd_pr__cap_mim_m3_1 w=27.13 l=27.13    $ 1.49 pF, code 1
 XC2 top b2   sky130_fd_pr__cap_mim_m3_1 w=29.48 l=29.48    $ 1.76 pF
@@ -114,5 +102,17 @@ XC4 top b4   sky130_fd_pr__cap_mim_m3_1 w=34.82 l=34.82    $ 2.45 pF
 XC5 top b5   sky130_fd_pr__cap_mim_m3_1 w=37.84 l=37.84    $ 2.89 pF
 XC6 top b6   sky130_fd_pr__cap_mim_m3_1 w=41.11 l=41.11    $ 3.41 pF
 XC7 top b7   sky130_fd_pr__cap_mim_m3_1 w=44.67 l=44.67    $ 4.02 pF
+
+* bottom-plate switches
+* about 700 Ohm at 3.0 V of gate drive, so the largest increment settles
+* with a 2.8 ns time constant and the switch adds less than 0.1 degree at
+* 200 kHz
+XS1 b1 s1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2 b2 s2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS3 b3 s3 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS4 b4 s4 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS5 b5 s5 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS6 b6 s6 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS7 b7 s7 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends

@@ -26,7 +26,7 @@ from model import fit
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-MODULES = ("gm_fit", "follower_fit", "vcm_fit", "bank_switch")
+MODULES = ("gm_fit", "follower_fit", "vcm_fit", "thermometer")
 CELLS = ("gm_in", "gm_cell", "gm_damp")
 
 # per-side input at the end of the deviation sweep (0.4 V differential)
@@ -93,7 +93,7 @@ def sweep_control(devices):
         "v(inp) v(inn) v(vcm) v(avdd) " + " ".join(probes),
         "",
         "* output conductance, zero input",
-        "dc Vod -0.3 0.3 10m",
+        "dc Vod -0.6 0.6 10m",
         f"wrdata model_output.txt {outputs}",
         "",
         "* follower output resistance",
@@ -274,8 +274,12 @@ def fit_blocks(folder, devices):
         x = attenuation * SIDE_SWING / overdrive
 
         # outputs and inputs
-        go = -fit.slope(output.scale, output_values[:, 2 * number]
-                        - output_values[:, 2 * number + 1])
+        # each side sees half of vod, so the cubic of one side is four
+        # times that of the differential fit
+        go, c3_out, _ = fit.odd_polynomial(
+            output.scale, output_values[:, 2 * number + 1]
+            - output_values[:, 2 * number])
+        go3 = 4 * go * c3_out
         freq = ac_in.scale
         gm_ac = complex_at(ac_in_values, 2 * number) \
             - complex_at(ac_in_values, 2 * number + 1)
@@ -286,9 +290,6 @@ def fit_blocks(folder, devices):
         y_out = -(complex_at(ac_out_values, 2 * number)
                   - complex_at(ac_out_values, 2 * number + 1))
         cout = fit.capacitance(ac_out.scale[band], y_out[band])
-        if go < 0:
-            raise MeasureError(f"{cell}: output conductance {go:g} S is "
-                               "negative")
 
         figures.update({
             f"{cell}_n": n,
@@ -301,12 +302,13 @@ def fit_blocks(folder, devices):
             f"{cell}_dev_fit_pct":
                 100 * fit.polynomial_deviation(c3, c5, DEVIATION_INPUT),
             f"{cell}_go_us": go * 1e6,
+            f"{cell}_go3_us": go3 * 1e6,
             f"{cell}_pole_mhz": fpole / 1e6,
             f"{cell}_cout_ff": cout * 1e15,
             f"{cell}_cin_ff": cin * 1e15,
         })
         cards[cell] = (f".model {cell}_model gm_fit gm={gm:.6e} c3={c3:.6e} "
-                       f"c5={c5:.6e} fpole={fpole:.6e} go={go:.6e} "
+                       f"c5={c5:.6e} fpole={fpole:.6e} go={go:.6e} go3={go3:.6e} "
                        f"cout={cout:.6e} cin={cin:.6e}")
 
     # follower, each side about vcm
@@ -340,6 +342,34 @@ def fit_blocks(folder, devices):
     return figures, [cards[key] for key in (*CELLS, "follower", "vcm")]
 
 
+def compiled(folder):
+    """Paths of the compiled modules; fails on one not built."""
+    paths = [Path(folder).resolve() / f"{module}.osdi" for module in MODULES]
+    for path in paths:
+        if not path.is_file():
+            raise MeasureError(f"{path}: not built (make model)")
+    return paths
+
+
+def fit_model(header, netlist, folder):
+    """Block sweeps at one corner and the fit: (figures, .model cards)."""
+    for path in (netlist, header):
+        if not Path(path).is_file():
+            raise MeasureError(f"{path}: no such file")
+    cells = read_cells(Path(netlist).read_text(encoding="utf-8",
+                                               errors="replace"))
+    devices = {cell: input_devices(cells, cell) for cell in CELLS}
+    sweeps = "\n".join([
+        "* model_sweeps: block sweeps for the fit",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {BENCHES / 'model_sweeps.sp'}",
+        "",
+    ]) + sweep_control(devices)
+    simulate(Path(folder), "model_sweeps.sp", sweeps)
+    return fit_blocks(Path(folder), devices)
+
+
 # ---------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------
@@ -371,28 +401,8 @@ def main(argv=None):
     netlist = Path(args.netlist).resolve()
     header = Path(args.header).resolve()
     folder = Path(args.dir)
-    for path in (netlist, header):
-        if not path.is_file():
-            raise MeasureError(f"{path}: no such file")
-    osdi = [Path(args.osdi).resolve() / f"{module}.osdi"
-            for module in MODULES]
-    for path in osdi:
-        if not path.is_file():
-            raise MeasureError(f"{path}: not built (make model)")
-
-    # block sweeps and fit
-    cells = read_cells(netlist.read_text(encoding="utf-8",
-                                         errors="replace"))
-    devices = {cell: input_devices(cells, cell) for cell in CELLS}
-    sweeps = "\n".join([
-        "* model_sweeps: block sweeps for the fit",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {BENCHES / 'model_sweeps.sp'}",
-        "",
-    ]) + sweep_control(devices)
-    simulate(folder, "model_sweeps.sp", sweeps)
-    figures, cards = fit_blocks(folder, devices)
+    osdi = compiled(args.osdi)
+    figures, cards = fit_model(header, netlist, folder)
 
     # behavioural filter, then the transistors
     timing = (args.start, args.period, args.count, args.tone)

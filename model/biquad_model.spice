@@ -3,9 +3,9 @@
 * ---------------------------------------------------------------------
 * Pins as clarion_biquad. The four transconductors, the follower pair and
 * vcm are Verilog-A modules whose .model cards come from the fit at the
-* same corner. The banks keep the kit's MIM plates of trim_cap behind
-* ideal thermometer switches, and the sampling switch is the kit's
-* transistors, as in the transistor chain.
+* same corner. The banks keep the MIM plates and bottom-plate switches
+* of trim_cap behind an ideal decoder, and the sampling switch is the
+* kit's transistors, as in the transistor chain.
 
 .subckt biquad_model inp inn outp outn vcm trim0 trim1 trim2 sample avdd avss
 
@@ -39,12 +39,12 @@ Cwfn  fn  avss 15f
 .ends
 
 * ---------------------------------------------------------------------
-* bank_model  trim_cap's plates behind ideal bottom-plate switches
+* bank_model  trim_cap's plates and switches behind an ideal decoder
 * ---------------------------------------------------------------------
-.model bank_model_switch bank_switch ron=700
+.model bank_model_decoder thermometer
 
 .subckt bank_model top t0 t1 t2 avdd avss
-Xplates top b1 b2 b3 b4 b5 b6 b7 avss trim_plates
-Nsw b1 b2 b3 b4 b5 b6 b7 t0 t1 t2 avdd avss bank_model_switch
-Cwtop top avss 30f
+Xarray top s1 s2 s3 s4 s5 s6 s7 avss trim_array
+Ndec   s1 s2 s3 s4 s5 s6 s7 t0 t1 t2 avdd avss bank_model_decoder
+Cwtop  top avss 30f
 .ends

@@ -15,15 +15,16 @@ module gm_fit(inp, inn, outp, outn, ref);
   parameter real c5    = 0;
   parameter real fpole = 1e9 from (0:inf);
 
-  // each output and input
+  // each output and input, i = go u + go3 u^3 with u = out - ref
   parameter real go    = 0 from [0:inf);
+  parameter real go3   = 0;
   parameter real cout  = 0 from [0:inf);
   parameter real cin   = 0 from [0:inf);
 
   // node common mode, held at ref as the cmfb does
   parameter real gcm   = 1e-3 from (0:inf);
 
-  real v, i, vocm;
+  real v, i, up, un, vocm;
 
   analog begin
     // mirror pole, on the input difference so the lag node works in volts
@@ -34,8 +35,10 @@ module gm_fit(inp, inn, outp, outn, ref);
     i = gm * (v + c3 * v * v * v + c5 * v * v * v * v * v);
     I(outn, outp) <+ i / 2;
 
-    I(outp, ref) <+ go * V(outp, ref) + ddt(cout * V(outp, ref));
-    I(outn, ref) <+ go * V(outn, ref) + ddt(cout * V(outn, ref));
+    up = V(outp, ref);
+    un = V(outn, ref);
+    I(outp, ref) <+ go * up + go3 * up * up * up + ddt(cout * up);
+    I(outn, ref) <+ go * un + go3 * un * un * un + ddt(cout * un);
     I(inp, ref)  <+ ddt(cin * V(inp, ref));
     I(inn, ref)  <+ ddt(cin * V(inn, ref));
 
