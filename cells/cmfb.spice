@@ -8,7 +8,7 @@
 * input stage
 * ---------------------------------------------------------------------
 * tails, one unit copy per pair
-XMTa  taila vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copy, 5 uA
+XMTa  taila vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit copy, 6.7 uA at typical
 XMTb  tailb vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Native pairs keep the tails in saturation at vcm 1.35 V, and the source
