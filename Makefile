@@ -62,7 +62,7 @@ layout:
 # temperature ends beyond the locked corners, and passives against
 # transistors. Not run in CI. Every run is repeated on each call.
 CROSS_CONFIG  := crossings/passives.toml
-CROSS_BENCHES := thd startup noise trim ac supply margin cmloop refloop buffer linearity cell cell_margin
+CROSS_BENCHES := thd startup noise trim ac supply margin cmloop refloop buffer linearity cell cell_margin model
 CROSSINGS     := ss_3v0_85c ss_3v6_m40c ss_3v6_85c ff_3v0_m40c ff_3v0_85c ff_3v6_m40c ss_low_rc ff_high_rc
 
 cross_ss_3v0_85c  := --corner ss_cold    --at vdd=3.0 --at temp=85
@@ -83,8 +83,9 @@ CROSS_LINE  := [A-Za-z0-9_]+=$(CROSS_VALUE)(\.\.$(CROSS_VALUE))?
 # --corner replaces every row's corners, so --samples 0 keeps the
 # mismatch rows from running their samples at each crossing. A run that
 # missed rows still counts as run. It is marked FAILED when its first
-# line is not a clean figure line, or when it printed anything besides
-# its row verdicts.
+# line is not a clean figure line (signoff shortens a long one to its
+# first figures and a count), or when it printed anything besides its
+# row verdicts.
 $(CROSS_RUNS): build/crossings/%.txt: $(LAYOUTS) $(OSDI)
 	@mkdir -p $(@D)
 	@bench=$(*D); log=build/crossings/$*.log; \
@@ -96,7 +97,7 @@ $(CROSS_RUNS): build/crossings/%.txt: $(LAYOUTS) $(OSDI)
 	missed=$$(sed -n 's/^row \([^,]*\), missed on .*/\1/p' $$log | paste -sd, -); \
 	other=$$(sed -n '2,$$p' $$log | grep -Ev -e '^row [^,]*, (met|missed) on ' -e '^Not a sign-off\.'); \
 	status=FAILED; \
-	if echo "$$first" | grep -Eq "^$$bench [^:]*: $(CROSS_LINE)(, $(CROSS_LINE))*$$" && [ -z "$$other" ]; then \
+	if echo "$$first" | grep -Eq "^$$bench [^:]*: $(CROSS_LINE)(, $(CROSS_LINE))*( and [0-9]+ more)?$$" && [ -z "$$other" ]; then \
 	  if [ $$rc -eq 0 ] && [ -z "$$missed" ]; then status=ok; fi; \
 	  if [ $$rc -eq 1 ] && [ -n "$$missed" ]; then status="missed:$$missed"; fi; \
 	fi; \

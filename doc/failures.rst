@@ -183,3 +183,34 @@ its resistor almost one for one, and the 0.35 um sink resistor was only
 same resistance, which gives 6.35 mV against the 5 mV stretch row.
 res_high_po_2p85 sinks gave 5.96 mV for 55 % more cell area and moved
 the trim pick at ss_cold, so they were not kept.
+
+14 Exponent fit through an exchanged finger
+===========================================
+
+The first model bench read the gate drive of the input device from each
+finger's ``vgs``. In the extracted gm_cell one of the two fingers of each
+input device has its drain and source exchanged, so its ``vgs`` was the
+gate-to-drain voltage and the fit of the alpha-power exponent refused the
+sweep (the current did not rise with the gate drive). The schematic cells
+also report ``vgs`` of the PMOS with a positive sign. The bench now takes
+the gate drive as avdd less the gate net of the input device, and the
+currents of all fingers of one side, which holds however extraction
+orients them.
+
+15 Model without the hot distortion of the trim banks
+=====================================================
+
+With the bottom-plate switches of the capacitor banks ideal, the model
+gave -66.4 dBc at ff_hot against -62.5 dBc on transistors (3.9 dB, model
+bench, gm_cell and cmfb extracted), while tt and ss_cold stayed within
+0.6 dB. Substituting one block at a time located the missing distortion
+in the banks. With trim_cap's own plates and bottom-plate switches kept
+in the model and only the decoder ideal, ff_hot gives -61.4 dBc (1.0 dB).
+The bottom plate of an increment that is switched off follows its top
+plate (plus or minus 63 mV at ff_hot, 0.8 Vppd, 50 kHz), so the off
+switch sees that swing across its channel and drain junction, whose
+conduction at 85 C is nonlinear. tt moves by 0.15 dB between the two
+banks, since the leakage is small there. The model now keeps the plates
+and switches (trim_array of trim_cap) and replaces only the thermometer
+decoder, which costs 2.4 s of CPU per THD point against 1.3 s with ideal
+switches and 60 s on transistors.
