@@ -2,6 +2,7 @@
 # Makefile  tables, benches, tests and sign-off
 # ---------------------------------------------------------------------
 CONFIG  := signoff/clarion_biquad.toml
+comma   := ,
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := thd linearity ac trim noise cmloop refloop startup supply margin buffer system offset cell cell_margin
@@ -111,3 +112,55 @@ crossings: $(CROSS_RUNS)
 	@echo "design $$(git describe --always --dirty)" >>build/crossings/summary.txt
 	@cat build/crossings/summary.txt
 	@! grep -q '^[^ ]* *[^ ]* *FAILED ' build/crossings/summary.txt
+
+# ---------------------------------------------------------------------
+# datasheet curves and tables from the transistors
+# ---------------------------------------------------------------------
+# make curves: not run in CI. Exit status 1 of signoff sim is a missed
+# row, which still leaves the records for the generators, so only a
+# higher status stops the run; the generators refuse a missing or
+# garbled record.
+CURVES_NOISE := curves/noise.toml
+CURVES_B     := build/curves_b
+CURVE_SIM     = signoff sim $(1) --samples 0 -j 2 || [ $$? -eq 1 ]
+
+.PHONY: curves curves_noise curves_response
+curves: curves_noise curves_response
+
+curves_noise: $(LAYOUTS)
+	$(call CURVE_SIM,$(CURVES_NOISE) noise_devices noise_sampled --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ff_high_rc --out $(CURVES_B)/noise_corners)
+	$(call CURVE_SIM,$(CURVES_NOISE) noise_devices noise_sampled --corner ss_low_rc --at vdd=3.0 --at temp=85 --out $(CURVES_B)/noise_ss_low_rc)
+	$(call CURVE_SIM,$(CURVES_NOISE) startup --corner tt --out $(CURVES_B)/startup_tt)
+	signoff sim $(CURVES_NOISE) offset --corner tt -j 2 --out $(CURVES_B)/offset_tt || [ $$? -eq 1 ]
+	$(call CURVE_SIM,$(CURVES_NOISE) supply --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ff_high_rc --out $(CURVES_B)/supply_corners)
+	$(foreach crossing,$(CROSSINGS),( $(call CURVE_SIM,$(CURVES_NOISE) supply $(cross_$(crossing)) --out $(CURVES_B)/supply_$(crossing)) ) &&) true
+	$(PYTHON) -m curves.noise_breakdown $(CURVES_B)/noise_corners:tt $(CURVES_B)/noise_ss_low_rc
+	$(PYTHON) -m curves.noise_density $(foreach corner,tt ss_cold ff_hot ff_high_rc,$(CURVES_B)/noise_corners:$(corner))
+	$(PYTHON) -m curves.noise_sampled $(foreach corner,tt ss_cold ff_hot ff_high_rc,$(CURVES_B)/noise_corners:$(corner)) $(CURVES_B)/noise_ss_low_rc
+	$(PYTHON) -m curves.startup_plot $(CURVES_B)/startup_tt:tt
+	$(PYTHON) -m curves.offset_spread $(CURVES_B)/offset_tt
+	$(PYTHON) -m curves.supply_table $(foreach corner,tt ss_cold ff_hot ff_high_rc,$(CURVES_B)/supply_corners:$(corner)) $(CROSSINGS:%=$(CURVES_B)/supply_%)
+	$(PYTHON_EXE) -m curves.area_table
+
+CURVES_RESPONSE := curves/response.toml
+CURVES_A        := build/curves_a
+CORNERS         := tt$(comma)ss_cold$(comma)ff_hot$(comma)ff_high_rc
+OFFSETS         := -0.3,-0.25,-0.2,-0.15,-0.1,-0.05,0,0.05,0.1,0.15,0.2,0.25,0.3
+
+curves_response: $(LAYOUTS)
+	$(call CURVE_SIM,$(CURVES_RESPONSE) codes --corner $(CORNERS) --out $(CURVES_A)/codes/corners)
+	$(foreach crossing,$(filter-out ff_high_rc,$(CROSSINGS)),( $(call CURVE_SIM,$(CURVES_RESPONSE) codes $(cross_$(crossing)) --out $(CURVES_A)/codes/$(crossing)) ) &&) true
+	$(call CURVE_SIM,$(CURVES_RESPONSE) cm_gain --corner $(CORNERS) --at cmoff=$(OFFSETS) --out $(CURVES_A)/cm_gain/corners)
+	$(foreach crossing,ss_3v0_85c ff_3v0_85c ff_3v6_m40c,( $(call CURVE_SIM,$(CURVES_RESPONSE) cm_gain $(cross_$(crossing)) --at cmoff=$(OFFSETS) --out $(CURVES_A)/cm_gain/$(crossing)) ) &&) true
+	$(call CURVE_SIM,$(CURVES_RESPONSE) cm_latch --corner $(CORNERS) --at cmoff=0.15$(comma)0.2$(comma)0.25$(comma)0.3 --out $(CURVES_A)/cm_latch/corners)
+	$(call CURVE_SIM,$(CURVES_RESPONSE) cm_ramp --corner $(CORNERS) --at cmoff=-0.3$(comma)0.3 --out $(CURVES_A)/cm_ramp/corners)
+	$(call CURVE_SIM,$(CURVES_RESPONSE) gm_cm --corner tt$(comma)ss_cold$(comma)ff_hot --out $(CURVES_A)/gm_cm/corners)
+	$(foreach crossing,ss_3v0_85c ss_3v6_m40c ss_3v6_85c ff_3v0_m40c ff_3v0_85c ff_3v6_m40c,( $(call CURVE_SIM,$(CURVES_RESPONSE) gm_cm $(cross_$(crossing)) --out $(CURVES_A)/gm_cm/$(crossing)) ) &&) true
+	$(call CURVE_SIM,$(CURVES_RESPONSE) cm_thd --corner tt --at cmoff=-0.3$(comma)-0.2$(comma)-0.1$(comma)0$(comma)0.1$(comma)0.2$(comma)0.3 --out $(CURVES_A)/cm_thd/tt)
+	$(call CURVE_SIM,$(CURVES_RESPONSE) cm_thd --corner ss_cold --at cmoff=-0.3$(comma)-0.2$(comma)0$(comma)0.2 --out $(CURVES_A)/cm_thd/ss_cold)
+	$(call CURVE_SIM,$(CURVES_RESPONSE) cm_thd --corner ff_hot --at cmoff=-0.3$(comma)0$(comma)0.3 --out $(CURVES_A)/cm_thd/ff_hot)
+	$(call CURVE_SIM,$(CURVES_RESPONSE) cm_thd $(cross_ff_3v0_85c) --at cmoff=-0.3$(comma)0$(comma)0.3 --out $(CURVES_A)/cm_thd/ff_3v0_85c)
+	$(PYTHON) -m curves.trim_table
+	$(PYTHON) -m curves.response
+	$(PYTHON) -m curves.common_mode
+	$(PYTHON) -m curves.gm_range

@@ -405,3 +405,72 @@ the netlists, reported the cases below. Its figures are its own.
        the common-mode loop (64.3 degrees) and the start-up hold there,
        and the case is listed.
      - pending
+
+8 Review of the plan for the model and the datasheet
+====================================================
+
+The plan of the third step (the behavioural model, the long sweeps and
+the datasheet) was broken by working cases through the extracted core
+before the model was written. The five cases and what now covers them
+are listed in the next table. Figures come from the model bench
+(``signoff sim`` of bench model at each corner and in ``make crossings``)
+on the final tree, with gm_cell and cmfb extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - fails a row
+     - The cell's curve is compressive (-0.19 % at tt), which the
+       alpha-power form at the physical overdrive gives only as
+       -0.065 %; a free fit of n and the overdrive to the whole cell
+       prints an arbitrary exponent.
+     - n is fitted from the input device alone, linearly from
+       I / (dI/dVSG) against VSG over the swing of the deviation sweep
+       (1.80 at tt, 1.82 at ss_cold, 1.79 at ff_hot, 1.75 at
+       ff_high_rc). Its share (n - 1)(n - 2) x^2 / 6 is printed beside
+       the deviation of an odd polynomial fitted linearly to the cell's
+       held-output sweep to +/-0.5 V, which is the one the model uses.
+     - model bench figures NAME_n, NAME_dev_law_pct, NAME_dev_fit_pct;
+       model_thd_error
+   * - M2
+     - blocks the design
+     - A model bench that lists only the fitted cells cannot run its own
+       transistor THD.
+     - The bench lists all eight leaf cells and runs the thd bench's
+       body on both filters.
+     - model bench in CI at every corner
+   * - M3
+     - wrong figure
+     - Cells alone explain -69.6 of the -62.5 dBc at ff_hot.
+     - Substituting one block at a time put the hot distortion in the
+       capacitor banks: with ideal bottom-plate switches the model gave
+       -66.4 dBc at ff_hot, with trim_cap's plates and switches behind an
+       ideal decoder -61.4 dBc (list of design failures, entry 15). The
+       model keeps them. The error is 0.06 to 0.43 dB at the supply and
+       temperature crossings and 2.2 dB at ff_high_rc.
+     - rows model_thd_error (tt) and model_thd_error_corners (ss_cold,
+       ff_hot, ff_high_rc)
+   * - M4
+     - blocks the fault check
+     - A slip in a fitted block moves the fit and the transistors
+       together, so no comparison row catches it.
+     - Row model_gm_cell holds the fitted Gm of gm_cell inside the 9.9
+       to 31.4 uS that the trim covers. The planted fault halves the
+       sink resistors in the schematic and the layout sizes, which takes
+       the fitted Gm to 32.3 uS at ss_cold and 48.3 uS at ff_high_rc
+       while the deviation row still holds.
+     - [[fault]] gm_cell_sink_resistor, faults check
+   * - M5
+     - wrong figure
+     - SNDR from the 10 Hz to 1 MHz noise reads about 1.2 dB high,
+       because the follower and switch noise folds into the samples.
+     - The sampled noise is a .noise run of the held output integrated
+       to 100 MHz (128.9 uVrms at tt), labelled as an estimate.
+     - the SNDR sweep; datasheet
