@@ -474,3 +474,67 @@ on the final tree, with gm_cell and cmfb extracted.
      - The sampled noise is a .noise run of the held output integrated
        to 100 MHz (128.9 uVrms at tt), labelled as an estimate.
      - the SNDR sweep; datasheet
+
+9 Review of the second step
+===========================
+
+The landed second step was read as a design review before the third
+began. The six cases and what now covers them are listed in the next
+table. The characterisation runs named below are those of ``make
+curves``, outside CI, with gm_cell and cmfb extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+   * - V1
+     - weakens margin
+     - Supply current 346.3 uA at tt against 350 uA.
+     - No current was added in this step. The datasheet gives the
+       current at every corner and crossing (241.6 to 536.1 uA, only tt
+       judged).
+     - supply_current; datasheet, section 5
+   * - V2
+     - weakens margin
+     - ss, 3.0 V, 85 C picks code 000, the end of the bank.
+     - The datasheet's trim table gives the pick and its neighbours at
+       every corner and crossing. That crossing is the only one at an
+       end of the bank, with 10.2 % of Gm fall left.
+     - datasheet, section 6; doc/trim_table.csv
+   * - V3
+     - wrong figure
+     - The untrimmed cut-off at two crossings was listed without its
+       analysis.
+     - The crossing record carries the common-mode sweep of one
+       gm_cell: the Gm for 140 and 280 kHz is reached only at 1.056 V
+       and 2.005 V, both about 0.3 V outside the vcm window.
+     - crossing record, sections 4 to 7; pending
+   * - V4
+     - weakens margin
+     - Noise 159.2 uVrms at ss with low passives, 3.0 V, 85 C, with no
+       breakdown by device.
+     - The breakdown puts 66.5 % of the noise power there in the
+       degeneration resistors and 41.5 % in gm2. The 3.7 uA left within
+       the supply row would bring about 157 uVrms by first-order
+       estimate, so no fourth sizing was run.
+     - datasheet, section 7.3; doc/noise_blocks.csv; pending
+   * - V5
+     - departs from the plan
+     - The integrating capacitor is 8.27 pF x 1.18^code per side and Gm
+       16.2 uS, against the 5 pF and 6.3 uS of the specification's
+       description.
+     - The datasheet states the departure with its reason and the area
+       (51 511 um2 of MIM in the four banks).
+     - datasheet, section 9
+   * - V6
+     - blocks the main job
+     - ``make main`` on a fresh clone stopped for want of the layout.
+     - Every target that simulates has the layout and the compiled model
+       as make prerequisites, and CI runs ``make main`` before it
+       builds the model.
+     - .ci/run

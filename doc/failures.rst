@@ -214,3 +214,22 @@ banks, since the leakage is small there. The model now keeps the plates
 and switches (trim_array of trim_cap) and replaces only the thermometer
 decoder, which costs 2.4 s of CPU per THD point against 1.3 s with ideal
 switches and 60 s on transistors.
+
+16 Second dc state at a raised input common mode
+================================================
+
+While the input common-mode range was characterised, a gain run with the
+driver's common mode 0.2 V above vcm at ss_cold picked code 000 and gave
+-46 dB. Without a starting point the operating point landed in a second
+dc state, with node 1 about 1 V above vcm and node 2 near avdd, from
++0.2 V at ss_cold and +0.3 V at tt (none up to +0.3 V at ff_hot and
+ff_high_rc). The chain stays there while the offset is held and returns
+to regulation within 0.2 mV once the driver is back at vcm. A power-up
+with the offset applied, and a slow sweep of the offset to +/-0.3 V and
+back, stay regulated within 0.7 mV at all four corners. The
+characterisation benches now set a .nodeset at 5/11 of avdd on vcm and
+the four integrating nodes, and the gain table refuses a run whose nodes
+sit more than 50 mV off vcm. The datasheet limits the driver's common
+mode to vcm - 0.20 V to vcm + 0.11 V, where the gain also stays within
+1 dB. No project bench runs an operating point with a raised driver
+common mode.
