@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure import MeasureError
-from measure.margin import KINDS, classify, read_cells
+from measure.margin import KINDS, classify, logical_lines, read_cells
 
 TOTAL = "onoise_total"
 SUM_TOLERANCE = 1e-6
@@ -127,22 +127,6 @@ class Element:
     name: str
     nodes: tuple
     reference: str
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MeasureError("netlist starts with a continuation line")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
 
 
 class Netlist:

@@ -69,8 +69,8 @@ class Device:
 # netlist
 # ---------------------------------------------------------------------
 
-def read_cells(text):
-    """Transistors of every subcircuit, by cell name, all in lower case."""
+def logical_lines(text):
+    """Netlist lines with comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$", 1)[0].rstrip()
@@ -83,7 +83,12 @@ def read_cells(text):
             lines[-1] += " " + stripped[1:]
         else:
             lines.append(stripped)
+    return lines
 
+
+def read_cells(text):
+    """Transistors of every subcircuit, by cell name, all in lower case."""
+    lines = logical_lines(text)
     cells = {}
     current = None
     for line in lines:

@@ -77,7 +77,7 @@ specification and the project's own rows are listed in the next table.
 | cm_pm_int1 (deg) | at least 55 | 70.0 | 69.3 | 70.1 | 64.3 | met |
 | cm_pm_int2 (deg) | at least 55 | 71.5 | 70.7 | 71.8 | 65.2 | met |
 | supply_current (uA) | at most 350 | 346.3 | | | | met |
-| model_thd_error (dB) | at most 3 | | | | | pending, no model yet |
+| model_thd_error (dB) | at most 3 | 0.34 | 0.63 | 1.05 | 2.21 | met (locked at tt, a project row at the others) |
 | buffer_rout (kOhm) | at most 27 | 7.19 | 8.48 | 5.96 | 8.78 | met |
 | passband_gain (dB) | -1.0 to 1.0 | 0.01 | -0.16 | 0.01 | 0.06 | met |
 | alias_rejection (dB) | at least 20 | 25.7 | | | | met |
@@ -90,6 +90,7 @@ specification and the project's own rows are listed in the next table.
 | startup_inputs_high (us) | at most 20 | 1.63 | 1.72 | 1.51 | 6.04 | met |
 | startup_full_scale (us) | at most 20 | 0.80 | 3.47 | 0.64 | 3.37 | met |
 | sat_margin (V) | at least 0.1 | 0.489 | 0.473 | 0.471 | 0.124 | met |
+| model_gm_cell (uS) | 9.9 to 31.4 | 16.23 | 16.81 | 16.16 | 25.09 | met |
 
 The project's rows at the crossings of the supply and temperature ranges
 are listed in the next table, from the same run. ss and ff name the
