@@ -854,3 +854,79 @@ transistors, Gm spans 11.16 to 25.13 uS over the crossings, and with the
 MIM corner the untrimmed cut-off spans 118 to 350 kHz. The window of vcm
 can absorb at most a third of that spread, so the trim and not vcm must
 carry it, as the design note states.
+
+8 Behavioural model at the crossings
+====================================
+
+The model bench fits the model from block sweeps at the crossing itself
+and compares its THD with that of the transistors, both at the code that
+their own trim searches pick. It was run at every crossing by ``make -j 2
+crossings`` (the model targets alone, build/crossings/model/), with
+gm_cell and cmfb extracted. Every run gave its figures and met the 3 dB
+of the model rows. The figures are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gm of gm_cell (uS)
+     - Code, model and transistors
+     - THD, model (dBc)
+     - THD, transistors (dBc)
+     - Error (dB)
+   * - ss, 3.0 V, 85 C
+     - 11.19
+     - 0, 0
+     - -60.95
+     - -61.01
+     - 0.06
+   * - ss, 3.6 V, -40 C
+     - 23.23
+     - 4, 4
+     - -65.91
+     - -65.67
+     - 0.24
+   * - ss, 3.6 V, 85 C
+     - 14.99
+     - 2, 2
+     - -63.72
+     - -63.92
+     - 0.20
+   * - ff, 3.0 V, -40 C
+     - 18.52
+     - 4, 4
+     - -61.89
+     - -61.46
+     - 0.43
+   * - ff, 3.0 V, 85 C
+     - 12.22
+     - 2, 2
+     - -56.26
+     - -56.17
+     - 0.09
+   * - ff, 3.6 V, -40 C
+     - 25.17
+     - 6, 6
+     - -66.72
+     - -66.46
+     - 0.26
+   * - ss, low passives, 3.0 V, 85 C
+     - 11.21
+     - 1, 1
+     - -61.64
+     - -61.31
+     - 0.32
+   * - ff, high passives, 3.6 V, -40 C
+     - 25.09
+     - 5, 5
+     - -64.80
+     - -62.59
+     - 2.21
+
+The worst THD of all, -56.2 dBc at ff, 3.0 V, 85 C, is the one that the
+cells alone explained least (-65.6 dBc in the review of the model's
+plan). The model reproduces it within 0.1 dB because it keeps the
+bottom-plate switches of the capacitor banks, whose conduction when off
+grows with temperature. ff transistors with high passives at 3.6 V and
+-40 C remain the largest error, where the output devices have the least
+saturation margin of the chain (0.124 V).
