@@ -164,3 +164,22 @@ curves_response: $(LAYOUTS)
 	$(PYTHON) -m curves.response
 	$(PYTHON) -m curves.common_mode
 	$(PYTHON) -m curves.gm_range
+
+# ---------------------------------------------------------------------
+# long sweeps of the behavioural model
+# ---------------------------------------------------------------------
+# make sweeps: not run in CI, about 30 minutes on 2 cores. A run in
+# which a point failed exits 1, and the collectors still record it.
+SWEEPS := sweeps/sweeps.toml
+
+.PHONY: sweeps
+sweeps: $(LAYOUTS) $(OSDI)
+	-signoff sim $(SWEEPS) amplitude --corner $(CORNERS) -j 2 --samples 0 --out build/sweeps/amplitude
+	-signoff sim $(SWEEPS) frequency --corner $(CORNERS) -j 2 --samples 0 --out build/sweeps/frequency
+	-signoff sim $(SWEEPS) spectrum --corner $(CORNERS) -j 2 --samples 0 --out build/sweeps/spectrum
+	-signoff sim $(SWEEPS) sampled_noise --corner $(CORNERS) -j 2 --samples 0 --out build/sweeps/sampled_noise
+	$(PYTHON) -m sweeps.collect amplitude --run build/sweeps/amplitude --csv doc/sweep_thd_amplitude.csv --png doc/sweep_thd_amplitude.png
+	$(PYTHON) -m sweeps.collect frequency --run build/sweeps/frequency --csv doc/sweep_thd_frequency.csv --png doc/sweep_thd_frequency.png
+	$(PYTHON) -m sweeps.collect spectrum --run build/sweeps/spectrum --csv doc/sweep_spectrum.csv --png doc/sweep_spectrum.png
+	$(PYTHON) -m sweeps.collect sndr --run build/sweeps/amplitude --noise-run build/sweeps/sampled_noise --csv doc/sweep_sndr.csv --png doc/sweep_sndr.png
+	$(PYTHON) -m sweeps.collect speed --run build/sweeps/amplitude --corners tt --csv doc/sweep_speed.csv

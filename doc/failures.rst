@@ -233,3 +233,34 @@ sit more than 50 mV off vcm. The datasheet limits the driver's common
 mode to vcm - 0.20 V to vcm + 0.11 V, where the gain also stays within
 1 dB. No project bench runs an operating point with a raised driver
 common mode.
+
+17 Charge injection resolved to tens of microvolts
+==================================================
+
+The model's amplitude sweep gave -66 dBc at 0.1 Vppd at ff_hot, where a
+third-order law gives about -100 dBc. With the simulator's default time
+steps the charge-injection step of the sampling switch was resolved only
+to 10 to 70 uV from sample to sample, and in a record that repeats with
+the tone that error lands on the harmonic bins. A tighter reltol (1e-4)
+moved the floor without removing it. The sweep decks now add two pulse
+sources whose corners put a time point every 0.25 ns across the falling
+clock edge, placed clear of the clock's own corners, since breakpoints on
+them stopped the 16 ms spectrum with "Timestep too small". This costs
+about 20 % more CPU. With it the model's THD error at ff_hot, 0.8 Vppd,
+is 0.07 dB against 1.05 dB in the model bench. The thd bench and the
+model bench keep the default steps, and the case is listed.
+
+18 Settling of the banks after the tone's onset at 85 C
+=======================================================
+
+The frequency sweep at ff_hot was irregular (-64 to -62 dBc from 5 to
+30 kHz) while its records started 20 us after the tone. A probe at 10 kHz
+showed THD improving window by window from -61.6 dBc in the first 100 us
+to -78.1 dBc at 0.92 ms, and still improving. A slow transient of about
+a millisecond follows the onset of the tone at 85 C, which matches the
+off bottom-plate switches of the banks (entry 15) settling. The
+frequency sweep and the spectrum now start their records 1 ms after the
+tone. The amplitude sweep keeps the thd bench's start, so that it stays
+comparable with the THD row, and the THD row at ff_hot (-62.5 dBc) is
+therefore conservative. Records that start 1 ms in give -68.7 to
+-68.9 dBc on the model at 50 kHz.

@@ -1,0 +1,1098 @@
+=====================================================
+Clarion-biquad 200 kHz anti-alias filter, SKY130 5 V
+=====================================================
+
+1 Description
+=============
+
+Clarion-biquad is a continuous-time second-order Butterworth low-pass
+filter with a 200 kHz cut-off, placed in front of the 10-bit SAR ADC of a
+mixed-signal microcontroller. It takes a differential input of 0.8 Vppd
+at full scale around its own common-mode reference, and drives the SAR's
+2 pF sampling capacitors through a follower and a transmission-gate
+switch clocked by the SAR at 1 MS/s. It is built from the SKY130
+g5v0d10v5 devices, the native nfet_05v0_nvt, cap_mim_m3_1 and
+res_high_po, and runs from one 3.0 to 3.6 V supply between -40 and 85 C.
+
+Each transconductor is an open-loop pseudo-differential V-I converter
+after the converter described by Shreeve, Comer and Comer in "Linear
+Voltage to Current Conversion Using Submicron CMOS Devices" (sections 3
+and 4). A native source follower attenuates each input onto the gate of a
+PMOS whose source is at avdd, and a degenerated native mirror carries the
+PMOS drain current to the integrating node. The pair has no tail, so its
+error follows the alpha-power law of the input device. The distortion at
+full scale is -65.2 dBc at typical and -60.5 dBc at the worst corner,
+against the -40 dBc that the SAR needs. A 3-bit geometric capacitor trim
+brings the cut-off within 10 % of 200 kHz at every corner.
+
+Every figure in this datasheet names its source: the transistors with the
+drawn gm_cell and cmfb extracted from their layouts (capacitance only)
+and every other cell from its schematic with junction areas and estimated
+wire loads ("extracted core"), or the behavioural model of section 8
+("model"). The runs are named in each section.
+
+2 Block diagram
+===============
+
+Four transconductors and two integrating nodes form a two-integrator
+loop. Node 1 carries the band-pass response and node 2 the low-pass
+output.
+
+::
+
+                  +---------------- gm3 (gm_cell, crossed) <-------------+
+                  v                                                      |
+  inp/inn ---> gm_in ---> node 1 ---> gm2 (gm_cell) ---> node 2 ---------+---> out_buffer ---> outp/outn
+               (1.17)     trim_cap                       trim_cap              follower,         2 pF SAR
+                  ^       cmfb                           cmfb                  switch            load
+                  +-- gm_damp (1.41, crossed, node 1 to node 1)
+  cm_ref ---> vcm (5/11 avdd, reference of both cmfb, pin), vbp (sources)
+  bias_core ---> vbn (cmfb, follower sinks)                     sample ---> clock driver ---> switch
+
+The transfer is V2/Vin = gm1 gm2 / (s^2 C^2 + s C gm4 + gm2 gm3). With
+gm2 = gm3 = Gm and gm4 = 1.41 Gm the quality factor is 0.707, and gm1 =
+1.17 Gm makes up the 0.86 gain of the output follower. Each integrating
+node has a common-mode amplifier (cmfb) that holds it at vcm, since the
+pseudo-differential cells have a common-mode transconductance equal to
+their differential one.
+
+3 Pins
+======
+
+The pins of the top cell clarion_biquad are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - avdd, avss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - inp, inn
+     - input
+     - vcm +/-0.2 V per side
+     - differential input, 0.8 Vppd full scale
+   * - vcm
+     - output
+     - 1.35 to 1.65 V (5/11 of avdd)
+     - common-mode reference for the driver, gate loads only
+   * - trim0, trim1, trim2
+     - input
+     - avdd logic
+     - static capacitor code, 011 nominal
+   * - sample
+     - input
+     - avdd logic
+     - 1 MS/s track clock from the SAR, high = track
+   * - outp, outn
+     - output
+     -
+     - to the SAR sampling capacitors, 2 pF per side
+
+4 Operating conditions
+======================
+
+The filter is specified over the conditions in the next table. The
+corners of the sign-off are tt (3.3 V, 27 C), ss_cold (ss transistors,
+3.0 V, -40 C, resistors and capacitors high), ff_hot (ff, 3.6 V, 85 C,
+low) and the project's ff_high_rc (ff transistors with high resistors and
+capacitors, 3.6 V, -40 C). The crossings of the supply and temperature
+ranges and of passives against transistors were run apart (crossing
+record).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Differential input, full scale
+     -
+     - 0.8
+     -
+     - Vppd
+   * - Driver common mode against vcm
+     - -0.20
+     - 0
+     - +0.11
+     - V
+   * - Driver source resistance per side (res_high_po_1p41, l = 7 um)
+     -
+     - 6.5
+     -
+     - kOhm
+   * - SAR sampling capacitance per side
+     -
+     - 2
+     -
+     - pF
+   * - Sample clock (track high, 2 ns edges)
+     -
+     - 1
+     -
+     - MS/s
+
+The common-mode range is set by the gain, which falls 4 to 7 dB per volt
+of driver common mode (section 7.4). Above it the chain can settle in a
+second dc state (section 10).
+
+5 Electrical characteristics
+============================
+
+The characteristics over the four corners are listed in the next table,
+from the extracted core. Each row gives its run: "sign-off" is ``signoff
+run signoff/clarion_biquad.toml`` on the final tree, "model bench" is
+bench model of the same configuration (``signoff sim`` at the four
+corners), and "curves" and "sweeps" are the runs of ``make curves`` and
+``make sweeps``. Min and max are taken over the corners, typ is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 28
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source and run
+   * - THD, 0.8 Vppd, 50 kHz, picked code, held samples
+     - -65.2
+     - -65.2
+     - -60.5
+     - dBc
+     - extracted core, sign-off (limit -40)
+   * - THD, 10 mismatch samples at tt
+     - -65.8
+     -
+     - -63.8
+     - dBc
+     - extracted core, sign-off (limit -40)
+   * - Deviation from linearity of one gm_cell, +/-0.4 V
+     - 0.12
+     - 0.19
+     - 0.33
+     - %
+     - extracted core, sign-off (limit 2)
+   * - -3 dB frequency, code 011
+     - 180.5
+     - 198.5
+     - 276.5
+     - kHz
+     - extracted core, sign-off (limit 140 to 280)
+   * - -3 dB frequency, picked code
+     - 187.3
+     - 198.5
+     - 214.9
+     - kHz
+     - extracted core, sign-off (limit 180 to 220)
+   * - Passband gain, 50 kHz, from a supply ramp
+     - -0.16
+     - 0.01
+     - 0.06
+     - dB
+     - extracted core, sign-off (limit -1 to 1)
+   * - Alias rejection, 850 kHz against 50 kHz
+     -
+     - 25.7
+     -
+     - dB
+     - extracted core, sign-off, tt only (limit 20)
+   * - Output noise, 10 Hz to 1 MHz, picked code
+     - 66.2
+     - 104.1
+     - 116.1
+     - uVrms
+     - extracted core, sign-off (limit 150)
+   * - Sampled noise estimate, 10 Hz to 100 MHz
+     - 90.0
+     - 128.9
+     - 145.6
+     - uVrms
+     - extracted core, .noise estimate, curves
+   * - Common-mode phase margin, node 1
+     - 64.3
+     - 70.0
+     - 70.1
+     - deg
+     - extracted core, sign-off (limit 55)
+   * - Common-mode phase margin, node 2
+     - 65.2
+     - 71.5
+     - 71.8
+     - deg
+     - extracted core, sign-off (limit 55)
+   * - Replica loop phase margin
+     - 89.4
+     - 89.5
+     - 89.6
+     - deg
+     - extracted core, sign-off (limit 45)
+   * - Follower and switch resistance
+     - 5.96
+     - 7.19
+     - 8.78
+     - kOhm
+     - schematic, sign-off (limit 27)
+   * - Supply current, clock running, no input
+     - 257.4
+     - 346.3
+     - 508.4
+     - uA
+     - extracted core, sign-off at tt (limit 350), curves
+   * - Start-up, 10 us ramp, code 011
+     -
+     - 0.8
+     -
+     - us
+     - extracted core, curves
+   * - Start-up, 1 ms ramp
+     - 30.2
+     - 32.5
+     - 43.0
+     - us
+     - extracted core, sign-off (limit 20, unmet)
+   * - Untrimmed offset, sigma of 30 samples at tt
+     -
+     - 6.92
+     -
+     - mV
+     - extracted core, sign-off (stretch 5, unmet)
+   * - Gm of one gm_cell
+     - 16.16
+     - 16.23
+     - 25.09
+     - uS
+     - extracted core, model bench
+   * - Model THD error against the transistors
+     - 0.34
+     - 0.34
+     - 2.21
+     - dB
+     - model and extracted core, model bench (limit 3)
+   * - SNDR estimate, 0.8 Vppd, 50 kHz
+     - 60.1
+     - 63.1
+     - 63.6
+     - dB
+     - model distortion with .noise, sweeps
+
+The supply current at every corner and crossing is listed in the next
+table, from bench supply of ``make curves`` (doc/supply_current.csv). Only
+tt is judged against the 350 uA of the specification. No current was
+added in this step, so the 3.7 uA left at tt is the margin of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors, passives, supply, temperature
+     - Current (uA)
+   * - tt, typical, 3.3 V, 27 C
+     - 346.3
+   * - ss, high, 3.0 V, -40 C (ss_cold)
+     - 257.4
+   * - ff, low, 3.6 V, 85 C (ff_hot)
+     - 451.4
+   * - ff, high, 3.6 V, -40 C (ff_high_rc)
+     - 508.4
+   * - ss, high, 3.0 V, 85 C
+     - 241.6
+   * - ss, high, 3.6 V, -40 C
+     - 463.8
+   * - ss, high, 3.6 V, 85 C
+     - 380.4
+   * - ff, low, 3.0 V, -40 C
+     - 311.7
+   * - ff, low, 3.0 V, 85 C
+     - 299.6
+   * - ff, low, 3.6 V, -40 C
+     - 536.1
+   * - ss, low, 3.0 V, 85 C
+     - 291.4
+
+6 Trim
+======
+
+The trim search runs the whole chain at each of the eight codes and keeps
+the code whose -3 dB frequency lies closest to 200 kHz in log. The bank
+of each node is 8.27 pF x 1.18^code per side, so each code moves the
+cut-off by the same 18 %, less than the 1.22 ratio of the 180 to 220 kHz
+window. The picked code, its cut-off and those of its neighbours are
+listed in the next table for every corner and crossing, from bench codes
+of ``make curves`` (doc/trim_table.csv). The last two columns give how
+far Gm may still fall or rise before no code is left in the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors, passives, supply, temperature
+     - Code 011 (kHz)
+     - Pick
+     - Picked (kHz)
+     - Code - 1 (kHz)
+     - Code + 1 (kHz)
+     - Gm may fall (%)
+     - Gm may rise (%)
+   * - tt, typical, 3.3 V, 27 C
+     - 198.5
+     - 011
+     - 198.5
+     - 236.2
+     - 167.0
+     - 46.5
+     - 119.9
+   * - ss, high, 3.0 V, -40 C
+     - 180.4
+     - 010
+     - 214.8
+     - 256.3
+     - 180.4
+     - 41.2
+     - 142.2
+   * - ff, low, 3.6 V, 85 C
+     - 222.6
+     - 100
+     - 187.3
+     - 222.6
+     - 157.8
+     - 52.2
+     - 96.0
+   * - ff, high, 3.6 V, -40 C
+     - 276.4
+     - 101
+     - 195.4
+     - 232.2
+     - 164.6
+     - 61.8
+     - 58.5
+   * - ss, high, 3.0 V, 85 C
+     - 118.4
+     - 000 (end)
+     - 200.5
+     -
+     - 167.9
+     - 10.2
+     - 268.1
+   * - ss, high, 3.6 V, -40 C
+     - 252.2
+     - 100
+     - 212.0
+     - 252.2
+     - 178.3
+     - 58.1
+     - 73.7
+   * - ss, high, 3.6 V, 85 C
+     - 158.6
+     - 010
+     - 188.9
+     - 225.3
+     - 158.6
+     - 33.1
+     - 175.3
+   * - ff, low, 3.0 V, -40 C
+     - 255.8
+     - 100
+     - 215.2
+     - 255.8
+     - 181.3
+     - 58.4
+     - 70.7
+   * - ff, low, 3.0 V, 85 C
+     - 167.4
+     - 010
+     - 199.0
+     - 236.9
+     - 167.4
+     - 36.3
+     - 160.1
+   * - ff, low, 3.6 V, -40 C
+     - 349.8
+     - 110
+     - 208.5
+     - 247.5
+     - 175.8
+     - 69.7
+     - 25.1
+   * - ss, low, 3.0 V, 85 C
+     - 148.4
+     - 001
+     - 210.0
+     - 250.3
+     - 176.4
+     - 28.1
+     - 193.5
+
+Only ss transistors at 3.0 V and 85 C pick an end of the bank (code 000),
+with 10.2 % of Gm fall left. The untrimmed cut-off leaves 140 to 280 kHz
+there and at ff, 3.6 V, -40 C (118.4 and 349.8 kHz), because Gm spans
+2.25:1 over the crossings while the vcm window fixes the gate level of
+the input device (crossing record, section 7). The table reads the
+cut-off of each code by log-frequency interpolation, up to 0.17 kHz below
+the figure of the sign-off's own trim search.
+
+7 Typical characteristics
+=========================
+
+7.1 Frequency response
+----------------------
+
+The magnitude of (outp - outn) over the differential input, with the
+switch in track, is shown below at every code and the four corners
+(bench codes of ``make curves``, extracted core). The picked code is
+drawn thick. No code rises more than 0.06 dB above its 1 kHz value.
+
+.. image:: response.png
+
+7.2 Distortion
+--------------
+
+The distortion of the held samples is shown below against amplitude at
+50 kHz and against frequency at 0.8 Vppd, from the model at every corner
+with transistor points where the model must hold (benches amplitude and
+frequency of ``make sweeps``, doc/sweep_thd_amplitude.csv and
+doc/sweep_thd_frequency.csv). Each point runs at the code of its own trim
+search. The sweep decks put a time point every 0.25 ns on the falling
+clock edge, because with the simulator's default steps the charge
+injection of the sampling switch is resolved only to 10 to 70 uV from
+sample to sample (section 10). Their THD at 0.8 Vppd and 50 kHz
+therefore differs by up to 0.6 dB from that of the thd bench.
+
+.. image:: sweep_thd_amplitude.png
+
+THD rises about 12 dB per doubling of the amplitude, as third order
+does. The model and transistor points are listed in the next table, in
+dBc. At tt, ss_cold and ff_hot the transistors lie within 0.6 dB of the
+model up to 1.6 Vppd. At ff_high_rc they leave the model by more than
+3 dB from 1.2 Vppd, because the output devices there have the least
+saturation margin (0.124 V at full scale), which the model's fits with
+held outputs cannot show. The model's curve above 1.0 Vppd at ff_high_rc
+is therefore optimistic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vppd
+     - tt, model
+     - tt, transistors
+     - ss_cold, model
+     - ss_cold, transistors
+     - ff_hot, model
+     - ff_hot, transistors
+     - ff_high_rc, model
+     - ff_high_rc, transistors
+   * - 0.4
+     - -77.7
+     - -77.5
+     - -72.9
+     -
+     - -78.4
+     -
+     - -77.6
+     -
+   * - 0.8
+     - -65.5
+     - -65.3
+     - -60.9
+     - -60.3
+     - -62.4
+     - -62.4
+     - -64.7
+     - -62.6
+   * - 1.0
+     - -61.6
+     -
+     - -57.0
+     -
+     - -57.5
+     -
+     - -60.2
+     - -57.2
+   * - 1.2
+     - -57.8
+     - -57.7
+     - -53.8
+     -
+     - -54.7
+     -
+     - -56.3
+     - -46.9
+   * - 1.6
+     - -51.0
+     - -51.1
+     - -48.7
+     - -48.7
+     - -52.3
+     - -52.3
+     - -49.8
+     - -28.9
+
+.. image:: sweep_thd_frequency.png
+
+Against frequency, THD is highest between 50 and 70 kHz, from -60.3 dBc
+(ss_cold) to -69.2 dBc (ff_hot), and falls steeply above 100 kHz, where
+the third harmonic lies beyond the cut-off. These records start 1 ms
+after the tone, because a slow transient follows the tone's onset at
+ff_hot (section 10).
+
+A coherent record of 16384 held samples (819 cycles, 49.99 kHz, 0.8
+Vppd) was run on the model at each corner (bench spectrum of ``make
+sweeps``, doc/sweep_spectrum.csv). Its figures are listed in the next
+table, in dBc. The third harmonic sets THD at every corner, the fifth
+lies near -100 dBc and the even harmonics below -144 dBc. The bins next
+to the tone show skirts near -97 to -100 dBc at tt and ff_hot from a slow
+drift within the record, 30 dB below the third harmonic, whose cause was
+not traced. One corner takes 365 to 414 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD
+     - HD2
+     - HD3
+     - HD5
+   * - tt
+     - -65.4
+     - -181.1
+     - -65.4
+     - -103.1
+   * - ss_cold
+     - -60.9
+     - -195.1
+     - -60.9
+     - -106.0
+   * - ff_hot
+     - -68.9
+     - -145.6
+     - -68.9
+     - -104.0
+   * - ff_high_rc
+     - -64.7
+     - -176.1
+     - -64.7
+     - -98.0
+
+.. image:: sweep_spectrum.png
+
+7.3 Noise
+---------
+
+The differential output noise density at the picked code is shown below
+at the four corners (bench noise_devices of ``make curves``, extracted
+core). The 1/f noise of the transconductors dominates below a few kHz.
+
+.. image:: noise_density.png
+
+The shares of the output noise power from 10 Hz to 1 MHz at the picked
+code are listed by block in the next table, from the same .noise runs
+(doc/noise_blocks.csv). The per-device contributions add up to the total
+within 1e-6. The common-mode blocks add no differential noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt (%)
+     - ss, low passives, 3.0 V, 85 C (%)
+   * - gm2 (gm_cell of node 2)
+     - 37.7
+     - 41.5
+   * - gm_damp
+     - 23.0
+     - 22.8
+   * - gm_in
+     - 18.4
+     - 18.5
+   * - gm3 (gm_cell of node 1)
+     - 13.6
+     - 13.8
+   * - out_buffer
+     - 7.3
+     - 3.4
+   * - driver source resistors
+     - 0.1
+     - 0.1
+   * - cmfb, cm_ref, bias_core, trim_cap
+     - 0.0
+     - 0.0
+   * - Total (uVrms)
+     - 104.1
+     - 159.2
+
+The same runs are split by device role in the next table, summed over the
+four transconductors (doc/noise_roles.csv). The degeneration resistors
+carry about two thirds of the power, and more where the resistors are
+low, which is why ss transistors with low passives at 3.0 V and 85 C miss
+the 150 uVrms row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - tt (%)
+     - ss, low passives, 3.0 V, 85 C (%)
+   * - sink resistor
+     - 23.0
+     - 24.7
+   * - mirror resistors
+     - 20.1
+     - 21.4
+   * - source resistors
+     - 18.5
+     - 20.4
+   * - input PMOS
+     - 14.2
+     - 9.9
+   * - attenuator follower
+     - 7.8
+     - 5.1
+   * - output sink
+     - 3.8
+     - 6.8
+   * - mirror diode
+     - 3.3
+     - 5.6
+   * - output sources
+     - 1.7
+     - 2.3
+   * - attenuator load
+     - 0.3
+     - 0.3
+
+The SAR takes samples, so the follower and switch noise into its 2 pF,
+whose pole lies at 3 to 8 MHz, folds into the 1 MS/s record. ngspice has
+no periodic noise analysis, so the sampled noise is an estimate: the
+.noise of the output with the switch in track integrated from 10 Hz to
+100 MHz (bench noise_sampled of ``make curves``, doc/noise_sampled.csv).
+It is listed in the next table beside the 10 Hz to 1 MHz figure of the
+noise row. The kit gives a fully-on switch less than its thermal noise,
+so both can read slightly low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - 10 Hz to 1 MHz (uVrms)
+     - 10 Hz to 100 MHz (uVrms)
+     - out_buffer share of the wide band (%)
+   * - tt
+     - 3
+     - 104.1
+     - 128.9
+     - 38.4
+   * - ss_cold
+     - 2
+     - 88.9
+     - 108.8
+     - 37.7
+   * - ff_hot
+     - 4
+     - 116.1
+     - 145.6
+     - 39.6
+   * - ff_high_rc
+     - 5
+     - 66.2
+     - 90.0
+     - 54.5
+   * - ss, low passives, 3.0 V, 85 C
+     - 1
+     - 159.2
+     - 182.2
+     - 24.4
+
+SNDR is estimated as the held tone over the sum of the model's harmonics
+2 to 9 and the sampled noise of the table above (benches amplitude and
+sampled_noise of ``make sweeps``, doc/sweep_sndr.csv). It combines model
+distortion with a .noise estimate, so it is an estimate too. The figures
+at full scale and the peak of the 0.1 to 1.6 Vppd grid are listed in the
+next table. Above 1.0 Vppd at ff_high_rc the distortion term is
+optimistic, as section 7.2 explains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR at 0.8 Vppd (dB)
+     - Peak SNDR (dB)
+     - At (Vppd)
+   * - tt
+     - 63.1
+     - 63.4
+     - 0.6
+   * - ss_cold
+     - 60.1
+     - 62.7
+     - 0.6
+   * - ff_hot
+     - 60.7
+     - 62.3
+     - 0.6
+   * - ff_high_rc
+     - 63.6
+     - 65.7
+     - 0.6
+
+.. image:: sweep_sndr.png
+
+7.4 Input common-mode range
+---------------------------
+
+The gain follows Gm of gm_in at the input level and falls as the driver's
+common mode moves from vcm, while THD stays below -40 dBc over +/-0.3 V.
+The driver offsets at which the gain leaves +/-1 dB and the worst THD of
+the offsets run are listed in the next table, from benches cm_gain and
+cm_thd of ``make curves`` (doc/common_mode_range.csv). The cut-off moves
+less than 0.5 % over +/-0.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - vcm (V)
+     - Gain within 1 dB, offset from (V)
+     - to (V)
+     - THD offsets run (V)
+     - Worst THD (dBc)
+   * - tt
+     - 1.496
+     - -0.23
+     - +0.18
+     - -0.3 to +0.3, 7 points
+     - -63.4
+   * - ss_cold
+     - 1.360
+     - -0.20
+     - +0.11
+     - -0.3, -0.2, 0, +0.2
+     - -57.8
+   * - ff_hot
+     - 1.631
+     - -0.29
+     - +0.22
+     - -0.3, 0, +0.3
+     - -60.1
+   * - ff_high_rc
+     - 1.634
+     - -0.26
+     - +0.22
+     - not run
+     -
+   * - ss, 3.0 V, 85 C
+     - 1.359
+     - -0.26
+     - +0.12
+     - not run
+     -
+   * - ff, 3.0 V, 85 C
+     - 1.357
+     - -0.22
+     - +0.15
+     - -0.3, 0, +0.3
+     - -53.1
+   * - ff, 3.6 V, -40 C
+     - 1.633
+     - -0.26
+     - +0.22
+     - not run
+     -
+
+.. image:: common_mode.png
+
+7.5 Start-up
+------------
+
+The bias currents and both node common modes after a 10 us and a 1 ms
+supply ramp at tt are shown below (bench startup of ``make curves``,
+extracted core). After the 10 us ramp everything settles within 0.8 us of
+avdd reaching 95 %. On the 1 ms ramp the reference current is still 14 %
+below its final value at that point, 2.8 times as far from final as avdd,
+because it follows avdd by design to hold vcm at 5/11 of avdd, so it
+settles 32.5 us later, beyond the 20 us of the start-up row.
+
+.. image:: startup.png
+
+7.6 Offset
+----------
+
+The untrimmed input-referred offset of 30 fixed-seed mismatch samples at
+tt has a mean of 0.21 mV and a sigma of 6.92 mV (bench offset of ``make
+curves``, extracted core, doc/offset_samples.csv), against the 5 mV
+stretch row. It is set mostly by the degenerated mirrors, whose current
+follows their resistors (list of design failures, entry 13).
+
+.. image:: offset.png
+
+8 Behavioural model
+===================
+
+The model stands for the transistors in the records that are too long for
+CI. It is built from the equations of the design, and its parameters are
+fitted by model/fit.py from block sweeps of the same corner, in the model
+bench, on the same cells that the transistor runs use.
+
+* Each transconductor (gm_in, gm_cell, gm_damp) is the module gm_fit,
+  i = Gm (v + c3 v^3 + c5 v^5), with v the input difference behind one
+  pole (the mirror), an output conductance go + go3 u^2 per side, and its
+  input and output capacitances. The polynomial is fitted linearly to the
+  cell's DC sweep to +/-0.5 V with the outputs held at vcm, and the pole
+  and capacitances to an .ac of the same fixture.
+* The exponent n of the alpha-power law is fitted from the input PMOS
+  alone, over the gate levels that the sweep gives it: I / (dI/dVSG) =
+  (VSG - Vt) / n is a straight line, so n and Vt follow from a linear
+  fit. Its share of the deviation, (n - 1)(n - 2) x^2 / 6, is printed
+  beside that of the cell. The cell's curve is about three times more
+  compressive than the input device alone, because the attenuator and
+  the mirror add their own, so the model uses the cell's polynomial.
+* The follower pair is the module follower_fit, a cubic of its DC
+  transfer about vcm with its own output resistance, ahead of the kit's
+  sampling switch (out_switch of out_buffer) and the 2 pF SAR capacitors.
+* The capacitor banks are trim_cap's own MIM plates and bottom-plate
+  switches (trim_array) behind an ideal thermometer decoder, and vcm is a
+  fitted level. The model runs its own trim search.
+
+The fitted figures at the four corners are listed in the next table, from
+the model bench (``signoff sim signoff/clarion_biquad.toml model --corner
+tt,ss_cold,ff_hot,ff_high_rc``, extracted core). The deviation of the
+linearity bench is that of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_high_rc
+   * - Exponent n of the input device
+     - 1.80
+     - 1.82
+     - 1.79
+     - 1.75
+   * - Overdrive of the input device (V)
+     - 1.06
+     - 0.81
+     - 1.32
+     - 1.17
+   * - Attenuator gain
+     - 0.818
+     - 0.814
+     - 0.822
+     - 0.829
+   * - Deviation of the input device alone, alpha-power law (%)
+     - -0.063
+     - -0.099
+     - -0.043
+     - -0.063
+   * - Gm of gm_cell (uS)
+     - 16.23
+     - 16.81
+     - 16.16
+     - 25.09
+   * - Deviation of gm_cell, fitted polynomial at 0.4 V (%)
+     - -0.189
+     - -0.327
+     - -0.122
+     - -0.202
+   * - Deviation of gm_cell, linearity bench (%)
+     - 0.19
+     - 0.33
+     - 0.12
+     - 0.20
+   * - Mirror pole of gm_cell (MHz)
+     - 6.0
+     - 5.7
+     - 6.3
+     - 7.4
+   * - Output conductance of gm_cell per side (uS)
+     - 0.085
+     - 0.263
+     - 0.098
+     - 0.097
+   * - Follower gain, cubic term (1/V^2)
+     - 0.861, -0.0020
+     - 0.859, -0.0025
+     - 0.861, -0.0018
+     - 0.864, -0.0013
+   * - Picked code, model and transistors
+     - 3, 3
+     - 2, 2
+     - 4, 4
+     - 5, 5
+   * - Cut-off at the picked code, model and transistors (kHz)
+     - 199.3, 198.5
+     - 215.8, 214.9
+     - 188.2, 187.3
+     - 196.1, 195.5
+   * - THD, model (dBc)
+     - -65.57
+     - -61.12
+     - -61.42
+     - -64.80
+   * - THD, transistors (dBc)
+     - -65.22
+     - -60.50
+     - -62.48
+     - -62.59
+   * - THD error (dB)
+     - 0.34
+     - 0.63
+     - 1.05
+     - 2.21
+   * - CPU time of the THD point, model and transistors (s)
+     - 2.3, 40.3
+     - 2.2, 40.2
+     - 2.7, 45.5
+     - 2.6, 43.6
+
+The locked row holds the error within 3 dB at tt, and a row of the
+project's holds it at ss_cold, ff_hot and ff_high_rc, since the curves of
+section 7.2 come from the model there. At the supply and temperature
+crossings the error is 0.06 to 0.43 dB (``make crossings``). At 85 C the
+off bottom-plate switches of the banks add distortion that the cells
+alone do not explain. With ideal switches the model read -66.4 dBc at
+ff_hot, 3.9 dB better than the transistors, so the model keeps the kit's
+switches. The 2.2 dB left at ff_high_rc, where the output devices have
+the least room, comes from the interplay of output swing and
+transconductance that the separable fits with held outputs cannot show.
+
+In the sweeps' own run at tt, one THD point at 0.8 Vppd and 50 kHz took
+2.9 s of CPU on the model against 50.8 s on the transistors, 17.5 times
+less, and the block sweeps for the fit 1.6 s once per corner (bench
+amplitude of ``make sweeps``, doc/sweep_speed.csv). The times vary with
+the load on the machine. An earlier run of the same decks gave 13.6
+times.
+
+A row of the project's on the fitted Gm of gm_cell (9.9 to 31.4 uS, the
+range that the trim covers) catches a slip in a fitted cell that moves
+the model and the transistors together. The planted fault of the
+sign-off halves the sink resistors of gm_cell and is caught there.
+
+9 Layout, area and departures from the plan
+===========================================
+
+gm_cell and cmfb are drawn by layout/draw.tcl with Magic's device
+generators, with the input pair in a two-by-two common-centroid array
+with dummies, the mirror diodes and sinks interdigitated, and a guard
+ring. Both pass DRC in the kit's KLayout deck and in Magic's full rules
+and match their schematics in LVS (sign-off of signoff/gm_cell.toml and
+signoff/cmfb.toml). The other cells are not drawn yet. The areas are
+listed in the next table (doc/area.csv): the bounding boxes of the drawn
+cells from their GDS, and the MIM plate area of the banks from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Size
+     - Area (um2)
+     - In the filter
+   * - gm_cell
+     - 102.58 x 205.29 um
+     - 21 058
+     - 2 (gm2 and gm3); gm_in and gm_damp are not drawn
+   * - cmfb
+     - 89.07 x 118.69 um
+     - 10 572
+     - 2
+   * - trim_cap bank, MIM plates
+     - 25.94 pF with every increment in
+     - 12 878
+     - 4 banks, 51 511 um2
+
+.. image:: gm_cell_layout.png
+
+.. image:: cmfb_layout.png
+
+The specification describes each integrator with 5 pF per side and a Gm
+near 6.3 uS. The design departs from this: each node has 8.27 pF x
+1.18^code per side (13.6 pF at code 011, up to 26.1 pF at code 111) and
+Gm is 16.2 uS at typical. The reason is noise at the hot, low-supply
+crossings. After trim the output noise goes as the square root of
+kT F / Gm, and at ss and ff transistors with 3.0 V and 85 C the first
+sizing gave 170.6 and 172.8 uVrms against 150. More Gm and capacitance
+per unit of current (a native mirror at k = 0.8 and 1.22 times the input
+current) brought them to 141.9 and 145.8 uVrms within the 350 uA supply
+row (design note, sections 1 and 4). The cost is the MIM area of the
+banks.
+
+10 Unmet figures
+================
+
+Every figure that misses its limit, or a case that stays open, is listed
+in the next table with its reason. The same items stand in the project's
+pending list, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - Figure
+     - Value
+     - Reason
+   * - Start-up after a 1 ms supply ramp (limit 20 us)
+     - 30.2 to 43.0 us
+     - The reference current follows avdd with about three times its
+       relative change, so that vcm stays at 5/11 of avdd while the
+       input device's source sits at avdd. Four references were tried.
+   * - Noise at ss transistors, low passives, 3.0 V, 85 C (limit 150)
+     - 159.2 uVrms
+     - Every degeneration drop falls by 15 % with the resistors. Three
+       sizings gave 161.0, 156.2 and 160.2 uVrms. By a first-order
+       estimate from the breakdown, 150 uVrms needs about 22 uA more in
+       gm2, and the supply row leaves 3.7 uA.
+   * - Untrimmed cut-off at ss, 3.0 V, 85 C and ff, 3.6 V, -40 C
+       (limit 140 to 280 kHz)
+     - 118.4 and 349.8 kHz
+     - Gm spans 2.25:1 over the crossings because the vcm window fixes
+       the gate level of the input device. The trim brings both to
+       200.5 and 208.5 kHz.
+   * - Untrimmed offset sigma (stretch 5 mV)
+     - 6.92 mV
+     - The sink resistors of the mirrors set most of the variance;
+       wider ones gave 5.96 mV for 55 % more cell area.
+   * - Noise at the worst trim pick
+     - 145.8 uVrms at ff, 3.0 V, 85 C
+     - A pick at the top of the window (217 kHz) would give about 152
+       uVrms there.
+   * - Driver common mode above vcm
+     - second dc state from +0.2 V (ss_cold) or +0.3 V (tt)
+     - An operating point found without a starting point can put node 2
+       near avdd. Power-up and slow sweeps stay regulated, and the range
+       of section 4 keeps clear of it.
+   * - Source-bias device of cm_ref at the cold, high-supply end
+     - in triode at ff_high_rc
+     - The cmfb makes up the current; the margins, loops and start-up
+       hold there.
+   * - THD at ff_hot, thd bench
+     - -62.5 dBc, conservative
+     - A slow transient of about a millisecond follows the tone's onset
+       at 85 C, as the off bottom-plate switches of the banks settle.
+       The bench's record starts 20.75 us after the tone. On the model,
+       records that start 1 ms in give -68.7 to -68.9 dBc against -62.4
+       from the bench's start.
+   * - Time step of the thd bench
+     - up to 1 dB on the model error
+     - With the simulator's default steps the sampling switch's charge
+       injection is resolved to 10 to 70 uV from sample to sample at
+       ff_hot. A time point every 0.25 ns on the falling edge takes the
+       model error there from 1.05 to 0.07 dB. The sweeps use it; the
+       thd bench and the model bench do not yet.

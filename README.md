@@ -50,13 +50,18 @@ down from avdd.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/clarion_biquad.toml`
-on the final tree of 2026-12-25. A run outside CI with 6 cores and the
-CI run on a clean clone (`.ci/run`, 8 min 33 s in all on 8 cores) gave
-the same figures and ended SIGNOFF OPEN. gm_cell and
-cmfb are simulated from their extracted layouts (capacitance only), and
-the other cells from their schematics with junction areas and estimated
-wire loads. The supply current is specified at typical only, and the
+The datasheet (doc/datasheet.rst) is the user's document, with the
+electrical characteristics over the corners, the trim table, the main
+curves and every unmet figure. The figures below come from `signoff run
+signoff/clarion_biquad.toml` on the final tree of 2026-12-25, outside CI
+on 5 cores (about 10 minutes), which ended SIGNOFF OPEN with the planted
+faults caught. gm_cell and cmfb are simulated from their extracted
+layouts (capacitance only), and the other cells from their schematics
+with junction areas and estimated wire loads, so every row below comes
+from the extracted core except model_thd_error and model_gm_cell, which
+come from the model bench: it fits the behavioural model from block
+sweeps of the same cells at the same corner and compares it with the
+transistors. The supply current is specified at typical only, and the
 alias rejection is judged at typical because the untrimmed corners move
 the cut-off.
 
@@ -91,6 +96,7 @@ specification and the project's own rows are listed in the next table.
 | startup_full_scale (us) | at most 20 | 0.80 | 3.47 | 0.64 | 3.37 | met |
 | sat_margin (V) | at least 0.1 | 0.489 | 0.473 | 0.471 | 0.124 | met |
 | model_gm_cell (uS) | 9.9 to 31.4 | 16.23 | 16.81 | 16.16 | 25.09 | met |
+| SNDR at 0.8 Vppd, estimate (dB) | | 63.1 | 60.1 | 60.7 | 63.6 | no row; model distortion with .noise to 100 MHz, `make sweeps` |
 
 The project's rows at the crossings of the supply and temperature ranges
 are listed in the next table, from the same run. ss and ff name the
@@ -149,9 +155,9 @@ crossing record, the review cases in the design review and the failures
 met in the list of design failures, all under doc/. Every open item, with its measured
 figure and its reason, is listed in `signoff/pending`, which CI prints.
 The main ones are the start-up row, which the 1 ms supply ramp misses
-because the reference current follows avdd by design, the behavioural
-model, and ss transistors with low passives at 3.0 V and 85 C, where the
-noise is above 150 uVrms.
+because the reference current follows avdd by design, and ss transistors
+with low passives at 3.0 V and 85 C, where the noise is above 150 uVrms.
+The behavioural model is described in the datasheet, section 8.
 
 ## 3 Set-up
 
