@@ -34,6 +34,9 @@ SIDE_SWING = 0.2
 DEVIATION_INPUT = 0.4
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAMETERS = re.compile(r"^\s*(\.param|\.csparam)\s+(.*\S)\s*$",
+                        re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
 CODE = re.compile(r"^code = (-?\d+(?:\.\d*)?)\s*$", re.MULTILINE)
 PICK = re.compile(r"^pick_f3db = (\S+)\s*$", re.MULTILINE)
 
@@ -115,14 +118,20 @@ def sweep_control(devices):
     return "\n".join(lines) + "\n"
 
 
-def thd_body(fixture):
-    """Lines of the thd bench after its title, fixture swapped in.
+def deck_body(path, fixture, values=None):
+    """Lines of a deck after its title, fixture and values swapped in.
 
-    Relative includes are made absolute, since the deck runs in its own
-    folder; the chain fixture becomes the named one.
+    Relative includes are made absolute against benches/, since the deck
+    runs in its own folder, chain.spice becomes the named fixture, and
+    every name in values must be a .param or .csparam of the deck.
     """
-    text = (BENCHES / "thd.sp").read_text(encoding="utf-8")
-    lines = text.splitlines()[1:]
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()[1:]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") \
+            from None
+    pending = dict(values or {})
     body = []
     swapped = False
     for line in lines:
@@ -134,15 +143,30 @@ def thd_body(fixture):
             if name == "chain.spice":
                 name = fixture
                 swapped = True
-            path = Path(name)
-            if not path.is_absolute():
-                path = BENCHES / path
-            line = f".include {path}"
+            target = Path(name)
+            if not target.is_absolute():
+                target = BENCHES / target
+            line = f".include {target}"
+        match = PARAMETERS.match(line)
+        if match:
+            pairs = [(key, f"{pending.pop(key):.12g}" if key in pending
+                      else value)
+                     for key, value in ASSIGNMENT.findall(match.group(2))]
+            line = match.group(1) + " " + " ".join(f"{key}={value}"
+                                                   for key, value in pairs)
         body.append(line)
     if not swapped:
-        raise MeasureError("benches/thd.sp does not include chain.spice, so "
-                           "the model cannot take its place")
+        raise MeasureError(f"{path} does not include chain.spice, so the "
+                           "fixture cannot take its place")
+    if pending:
+        raise MeasureError(f"{path}: no parameter "
+                           f"{', '.join(sorted(pending))} to set")
     return body
+
+
+def thd_body(fixture):
+    """The thd bench after its title, with the named chain fixture."""
+    return deck_body(BENCHES / "thd.sp", fixture)
 
 
 def thd_deck(title, header, netlist, fixture, cards=(), osdi=()):

@@ -12,7 +12,6 @@ that fails keeps its row with status 'failed' and the reason.
 import argparse
 import csv
 import math
-import re
 import resource
 from pathlib import Path
 
@@ -20,6 +19,7 @@ import numpy as np
 
 from measure import MeasureError, read_wrdata
 from measure.sampled import HARMONICS, take_samples, thd_db, tone_amplitude
+from model import bench as bench_decks
 from model.bench import read_pick, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,10 +34,6 @@ TAIL = 0.05e-6
 POINTS = "points.csv"
 STATUSES = ("ok", "failed")
 
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-PARAMETERS = re.compile(r"^\s*(\.param|\.csparam)\s+(.*\S)\s*$",
-                        re.IGNORECASE)
-ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 
 # ---------------------------------------------------------------------
@@ -55,48 +51,8 @@ def record_start(first=FIRST_SAMPLE):
 
 
 def deck_body(name, fixture, values):
-    """Lines of a sweep deck after its title, with fixture and values.
-
-    Relative includes are made absolute against benches/, chain.spice
-    becomes the fixture, and every name in values must be a .param or
-    .csparam of the deck.
-    """
-    path = DECKS / name
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()[1:]
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") \
-            from None
-    pending = dict(values)
-    body = []
-    swapped = False
-    for line in lines:
-        if line.strip().lower() == ".end":
-            continue
-        match = INCLUDE.match(line)
-        if match:
-            include = match.group(1)
-            if include == "chain.spice":
-                include = fixture
-                swapped = True
-            target = Path(include)
-            if not target.is_absolute():
-                target = CHAIN / target
-            line = f".include {target}"
-        match = PARAMETERS.match(line)
-        if match:
-            pairs = ASSIGNMENT.findall(match.group(2))
-            pairs = [(key, f"{pending.pop(key):.12g}" if key in pending
-                      else value) for key, value in pairs]
-            line = match.group(1) + " " + " ".join(f"{key}={value}"
-                                                   for key, value in pairs)
-        body.append(line)
-    if not swapped:
-        raise MeasureError(f"{path}: no chain.spice include for the fixture")
-    if pending:
-        raise MeasureError(f"{path}: no parameter "
-                           f"{', '.join(sorted(pending))} to set")
-    return body
+    """Lines of a sweep deck after its title, with fixture and values."""
+    return bench_decks.deck_body(DECKS / name, fixture, values)
 
 
 def deck(title, header, netlist, body, cards=(), osdi=()):

@@ -55,7 +55,8 @@ electrical characteristics over the corners, the trim table, the main
 curves and every unmet figure. The figures below come from `signoff run
 signoff/clarion_biquad.toml` on the final tree of 2026-12-25, outside CI
 on 5 cores (about 10 minutes), which ended SIGNOFF OPEN with the planted
-faults caught. gm_cell and cmfb are simulated from their extracted
+faults caught. The CI run on a clean clone with an empty HOME (`.ci/run`,
+7 min 44 s in all on 8 cores) gave the same figures. gm_cell and cmfb are simulated from their extracted
 layouts (capacitance only), and the other cells from their schematics
 with junction areas and estimated wire loads, so every row below comes
 from the extracted core except model_thd_error and model_gm_cell, which
