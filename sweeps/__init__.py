@@ -304,13 +304,18 @@ def read_points(path, columns, keys=(), figures=()):
 # command line
 # ---------------------------------------------------------------------
 
-def bench_arguments(description):
+def bench_arguments(description, model=True):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--netlist", required=True,
                         help="cells to simulate ($SIGNOFF_NETLIST)")
     parser.add_argument("--header", required=True,
                         help="models and corner ($SIGNOFF_HEADER)")
     parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--corner", required=True,
+                        help="corner name ($SIGNOFF_CORNER)")
+    if model:
+        parser.add_argument("--osdi", required=True,
+                            help="folder of the compiled modules")
     return parser
 
 

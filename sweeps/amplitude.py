@@ -38,10 +38,6 @@ def main(argv=None):
         "THD of the held samples against amplitude from the behavioural "
         "model at the code of its own trim search, with transistor "
         "points at the amplitudes given for the corner.")
-    parser.add_argument("--osdi", required=True,
-                        help="folder of the compiled modules")
-    parser.add_argument("--corner", required=True,
-                        help="corner name ($SIGNOFF_CORNER)")
     parser.add_argument("--amplitudes", type=number_list, required=True,
                         help="model amplitudes, Vppd, comma-separated")
     parser.add_argument("--transistor", action="append", default=[],

@@ -18,10 +18,6 @@ def main(argv=None):
         "THD of the held samples against tone frequency from the "
         "behavioural model, each tone on the shortest coherent record "
         "near it.")
-    parser.add_argument("--osdi", required=True,
-                        help="folder of the compiled modules")
-    parser.add_argument("--corner", required=True,
-                        help="corner name ($SIGNOFF_CORNER)")
     parser.add_argument("--amplitude", type=float, required=True,
                         help="input amplitude, Vppd")
     parser.add_argument("--tones", type=number_list, required=True,

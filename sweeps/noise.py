@@ -42,9 +42,7 @@ def main(argv=None):
     parser = bench_arguments(
         "Differential output noise of the transistor chain at the picked "
         "code with the sampling switch in track, integrated from 10 Hz to "
-        "1 MHz and to 100 MHz.")
-    parser.add_argument("--corner", required=True,
-                        help="corner name ($SIGNOFF_CORNER)")
+        "1 MHz and to 100 MHz.", model=False)
     args = parser.parse_args(argv)
 
     folder = Path(args.dir)

@@ -27,10 +27,6 @@ def main(argv=None):
     parser = bench_arguments(
         "Spectrum of a long coherent record of held samples from the "
         "behavioural model, with THD, harmonics and the largest spur.")
-    parser.add_argument("--osdi", required=True,
-                        help="folder of the compiled modules")
-    parser.add_argument("--corner", required=True,
-                        help="corner name ($SIGNOFF_CORNER)")
     parser.add_argument("--amplitude", type=float, required=True,
                         help="input amplitude, Vppd")
     parser.add_argument("--cycles", type=int, required=True)
