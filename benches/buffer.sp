@@ -7,8 +7,8 @@
 * ---------------------------------------------------------------------
 Vdd     avdd   0 {vdd}
 Vsample sample 0 {vdd}
-Xbias vbn avdd 0 bias_core
-Xref  vcm vcm vbp avdd 0 cm_ref
+Xbias vbn avdd enb avdd 0 bias_core
+Xref  vcm vcm vbp avdd enb avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * inputs around vcm, through kit resistors
@@ -23,7 +23,7 @@ XRsn drvn inn 0 sky130_fd_pr__res_high_po_1p41 l=7
 * ---------------------------------------------------------------------
 * device under test, SAR load
 * ---------------------------------------------------------------------
-Xdut inp inn sample outp outn vbn avdd 0 out_buffer
+Xdut inp inn sample outp outn vbn avdd avdd 0 out_buffer
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Ip   0 outp dc 0 ac 0

@@ -7,7 +7,7 @@
 * ---------------------------------------------------------------------
 Vdd  avdd 0 {vdd}
 Vdut avdd cell_vdd 0
-Xref vcm vcm vbp avdd 0 cm_ref
+Xref vcm vcm vbp avdd 0 avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * stimulus around vcm
@@ -22,7 +22,7 @@ Einn inn cmb vin 0 -0.5
 * ---------------------------------------------------------------------
 * device under test, outputs held at vcm
 * ---------------------------------------------------------------------
-Xdut inp inn outp outn vbp vbp cell_vdd 0 gm_cell
+Xdut inp inn outp outn vbp vbp avdd cell_vdd 0 gm_cell
 Vop outp cmb 0
 Von outn cmb 0
 * half the differential output current, as a voltage

@@ -16,7 +16,7 @@ Vcm  vcm 0 1.5
 Vop  outp vcm dc 0
 Von  outn outp 0
 
-Xdut outp outn vcm vcmfb vbn avdd 0 cmfb
+Xdut outp outn vcm vcmfb vbn avdd 0 avdd 0 cmfb
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ Vsmp sample 0 {vdd}
 XRsp vcm inp 0 sky130_fd_pr__res_high_po_1p41 l=7
 XRsn vcm inn 0 sky130_fd_pr__res_high_po_1p41 l=7
 
-Xdut inp inn outp outn vcm 0 0 0 sample cmo1 cmi1 cmo2 cmi2 avdd avdd avdd 0 filter_open
+Xdut inp inn outp outn vcm 0 0 0 sample avdd cmo1 cmi1 cmo2 cmi2 avdd avdd avdd 0 filter_open
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

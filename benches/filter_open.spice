@@ -10,18 +10,18 @@
 .include ../cells/integ1.spice
 .include ../cells/integ2.spice
 
-.subckt filter_open inp inn outp outn vcm trim0 trim1 trim2 sample cmo1 cmi1 cmo2 cmi2 vddbias vddref avdd avss
+.subckt filter_open inp inn outp outn vcm trim0 trim1 trim2 sample ena cmo1 cmi1 cmo2 cmi2 vddbias vddref avdd avss
 
 * bias and common-mode reference
-Xbias vbn vddbias avss bias_core
-Xref  vcm vcm vbp vddref avss cm_ref
+Xbias vbn ena enb vddbias avss bias_core
+Xref  vcm vcm vbp ena enb vddref avss cm_ref
 
 * two-integrator loop
-Xint1 inp inn n2p n2n n1p n1n vcm vbp vbn trim0 trim1 trim2 cmo1 cmi1 avdd avss integ1
-Xint2 n1p n1n n2p n2n vcm vbp vbn trim0 trim1 trim2 cmo2 cmi2 avdd avss integ2
+Xint1 inp inn n2p n2n n1p n1n vcm vbp vbn trim0 trim1 trim2 cmo1 cmi1 ena enb avdd avss integ1
+Xint2 n1p n1n n2p n2n vcm vbp vbn trim0 trim1 trim2 cmo2 cmi2 ena enb avdd avss integ2
 
 * output follower and sampling switch
-Xbuf n2p n2n sample outp outn vbn avdd avss out_buffer
+Xbuf n2p n2n sample outp outn vbn ena avdd avss out_buffer
 
 * wire load estimates
 Cwn1p n1p avss 40f
@@ -31,5 +31,6 @@ Cwn2n n2n avss 40f
 Cwvcm vcm avss 80f
 Cwvbp vbp avss 80f
 Cwvbn vbn avss 80f
+Cwenb enb avss 80f
 
 .ends

@@ -12,7 +12,7 @@
 Vdd  avdd 0 {vdd}
 Ibias avdd vbn 5u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref vcm vcm vbp avdd 0 cm_ref
+Xref vcm vcm vbp avdd 0 avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * differential sweep around vcm
@@ -25,7 +25,7 @@ Einn inn cmb vin 0 -0.5
 * ---------------------------------------------------------------------
 * device under test, outputs held at vcm
 * ---------------------------------------------------------------------
-Xdut inp inn outp outn vbp vbp avdd 0 gm_cell
+Xdut inp inn outp outn vbp vbp avdd avdd 0 gm_cell
 Vop outp cmb 0
 Von outn cmb 0
 

@@ -9,7 +9,7 @@
 * supplies and bias
 * ---------------------------------------------------------------------
 Vdd   avdd 0 {vdd}
-Xref  vcm vcm vbp avdd 0 cm_ref
+Xref  vcm vcm vbp avdd 0 avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * stimulus around vcm
@@ -24,6 +24,6 @@ Einn inn cmb vin 0 -0.5
 * ---------------------------------------------------------------------
 * device under test, outputs held
 * ---------------------------------------------------------------------
-Xdut inp inn outp outn vbp vbp avdd 0 gm_cell
+Xdut inp inn outp outn vbp vbp avdd avdd 0 gm_cell
 Vop  outp cmb 0
 Von  outn cmb 0

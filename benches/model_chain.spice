@@ -19,7 +19,7 @@ Et2 tr2 0 avdd 0 {b2}
 Et1 tr1 0 avdd 0 {b1}
 Et0 tr0 0 avdd 0 {b0}
 
-Xdut inp inn outp outn vcm tr0 tr1 tr2 sample avdd 0 biquad_model
+Xdut inp inn outp outn vcm tr0 tr1 tr2 sample avdd avdd 0 biquad_model
 
 * SAR sampling capacitors, 2 pF per side
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -11,8 +11,8 @@
 * ---------------------------------------------------------------------
 Vdd   avdd   0 {vdd}
 Vsmp  sample 0 {vdd}
-Xbias vbn avdd 0 bias_core
-Xref  vcm vcm vbp avdd 0 cm_ref
+Xbias vbn avdd enb avdd 0 bias_core
+Xref  vcm vcm vbp avdd enb avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * stimulus around vcm
@@ -32,26 +32,26 @@ Vgm_in_ip    gm_in_ip    inp 0
 Vgm_in_in    gm_in_in    inn 0
 Vgm_in_op    gm_in_op    hop 0
 Vgm_in_on    gm_in_on    hon 0
-Xgm_in gm_in_ip gm_in_in gm_in_op gm_in_on vbp vbp avdd 0 gm_in
+Xgm_in gm_in_ip gm_in_in gm_in_op gm_in_on vbp vbp avdd avdd 0 gm_in
 
 Vgm_cell_ip  gm_cell_ip  inp 0
 Vgm_cell_in  gm_cell_in  inn 0
 Vgm_cell_op  gm_cell_op  hop 0
 Vgm_cell_on  gm_cell_on  hon 0
-Xgm_cell gm_cell_ip gm_cell_in gm_cell_op gm_cell_on vbp vbp avdd 0 gm_cell
+Xgm_cell gm_cell_ip gm_cell_in gm_cell_op gm_cell_on vbp vbp avdd avdd 0 gm_cell
 
 Vgm_damp_ip  gm_damp_ip  inp 0
 Vgm_damp_in  gm_damp_in  inn 0
 Vgm_damp_op  gm_damp_op  hop 0
 Vgm_damp_on  gm_damp_on  hon 0
-Xgm_damp gm_damp_ip gm_damp_in gm_damp_op gm_damp_on vbp vbp avdd 0 gm_damp
+Xgm_damp gm_damp_ip gm_damp_in gm_damp_op gm_damp_on vbp vbp avdd avdd 0 gm_damp
 
 * ---------------------------------------------------------------------
 * follower pair in track, SAR load
 * ---------------------------------------------------------------------
 Vbuf_ip buf_ip inp 0
 Vbuf_in buf_in inn 0
-Xbuf buf_ip buf_in sample outp outn vbn avdd 0 out_buffer
+Xbuf buf_ip buf_in sample outp outn vbn avdd avdd 0 out_buffer
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 Iload 0 outp dc 0

@@ -10,7 +10,7 @@ Vdd avdd 0 {vdd}
 
 * vbp drives the output sources of eight half circuits and vcm the
 * cmfb gates, estimated as lumped loads
-Xref vcm sense vbp avdd 0 cm_ref
+Xref vcm sense vbp avdd 0 avdd 0 cm_ref
 Clbp vbp 0 400f
 Clcm vcm 0 100f
 

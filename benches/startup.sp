@@ -40,7 +40,7 @@ Et0 tr0 0 avdd 0 {c0}
 Et1 tr1 0 avdd 0 {c1}
 Et2 tr2 0 avdd 0 {c2}
 
-Xdut inp inn outp outn vcm tr0 tr1 tr2 avdd cm1 cm1 cm2 cm2 vddbias vddref avdd 0 filter_open
+Xdut inp inn outp outn vcm tr0 tr1 tr2 avdd avdd cm1 cm1 cm2 cm2 vddbias vddref avdd 0 filter_open
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

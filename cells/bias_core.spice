@@ -2,7 +2,7 @@
 * bias_core.spice  constant-gm beta multiplier with start-up
 * ---------------------------------------------------------------------
 
-.subckt bias_core vbn avdd avss
+.subckt bias_core vbn ena enb avdd avss
 
 * reference diode, one unit device at 6.7 uA
 XMN1a vbn vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3.35 uA/um, gm/ID 3.6 at L=4, nfet table tt
@@ -25,6 +25,10 @@ XMPWa kick avss nwk  avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.
 XMPWb nwk  avss avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNS  kick vbn  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ unit copy, sinks up to 6.7 uA
 XMNK  vp   kick avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ pulls vp low until vbn rises
+
+* enable complement for every leaf, the one buffer of ena
+XIEp enb ena avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.3 pF of gates on enb, edges near 10 ns
+XIEn enb ena avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimates
 Cwvbn vbn  avss 20f

@@ -9,7 +9,7 @@
 * device then carries a third of the input device current of gm_cell,
 * which sets vbp for the output sources.
 
-.subckt cm_ref vcm sense vbp avdd avss
+.subckt cm_ref vcm sense vbp ena enb avdd avss
 
 * ---------------------------------------------------------------------
 * replica of one input half-circuit

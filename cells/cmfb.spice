@@ -2,7 +2,7 @@
 * cmfb.spice  differential difference common-mode amplifier
 * ---------------------------------------------------------------------
 
-.subckt cmfb outp outn vcm vcmfb vbn avdd avss
+.subckt cmfb outp outn vcm vcmfb vbn ena enb avdd avss
 
 * ---------------------------------------------------------------------
 * input stage

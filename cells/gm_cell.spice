@@ -8,7 +8,7 @@
 * in um. The mirror is native, so the diode leaves the input device about
 * 0.8 V more room than a g5v0d10v5 diode with the same drop.
 
-.subckt gm_cell inp inn outp outn vcmfb vbp avdd avss
+.subckt gm_cell inp inn outp outn vcmfb vbp ena avdd avss
 
 * ---------------------------------------------------------------------
 * attenuators

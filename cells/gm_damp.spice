@@ -4,7 +4,7 @@
 * As gm_cell, with the output sink and source widened and their
 * resistors shortened by 1.41, so k is 1.13 and the drops are unchanged.
 
-.subckt gm_damp inp inn outp outn vcmfb vbp avdd avss
+.subckt gm_damp inp inn outp outn vcmfb vbp ena avdd avss
 
 * ---------------------------------------------------------------------
 * attenuators

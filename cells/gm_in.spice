@@ -6,7 +6,7 @@
 * input swings this sink hardest and it needs the room at ss, 3.6 V,
 * -40 C.
 
-.subckt gm_in inp inn outp outn vcmfb vbp avdd avss
+.subckt gm_in inp inn outp outn vcmfb vbp ena avdd avss
 
 * ---------------------------------------------------------------------
 * attenuators

@@ -3,13 +3,13 @@
 * ---------------------------------------------------------------------
 * cmo and cmi as in integ1: joined in the top cell, broken by cmloop.
 
-.subckt integ2 inp inn outp outn vcm vbp vbn t0 t1 t2 cmo cmi avdd avss
+.subckt integ2 inp inn outp outn vcm vbp vbn t0 t1 t2 cmo cmi ena enb avdd avss
 
 * transconductor
-Xgm2 inp inn outp outn cmi vbp avdd avss gm_cell
+Xgm2 inp inn outp outn cmi vbp ena avdd avss gm_cell
 
 * common-mode loop
-Xcmfb outp outn vcm cmo vbn avdd avss cmfb
+Xcmfb outp outn vcm cmo vbn ena enb avdd avss cmfb
 
 * capacitor banks
 Xcapp outp t0 t1 t2 avdd avss trim_cap

@@ -2,7 +2,7 @@
 * out_buffer.spice  native follower and sampling switch
 * ---------------------------------------------------------------------
 
-.subckt out_buffer inp inn sample outp outn vbn avdd avss
+.subckt out_buffer inp inn sample outp outn vbn ena avdd avss
 
 * ---------------------------------------------------------------------
 * followers
@@ -16,7 +16,7 @@ XMKp1 fp vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4
 XMKn1 fn vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sampling switches and clock driver
-Xsw fp fn sample outp outn avdd avss out_switch
+Xsw fp fn sample ena outp outn avdd avss out_switch
 
 * ---------------------------------------------------------------------
 * wire load estimates
@@ -32,7 +32,7 @@ Cwfn  fn    avss 15f
 * A subcircuit of its own, so the behavioural model can drive the same
 * switch from its fitted follower.
 
-.subckt out_switch fp fn sample outp outn avdd avss
+.subckt out_switch fp fn sample ena outp outn avdd avss
 
 * switches
 XSNp fp track outp avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -7,7 +7,7 @@
 * of trim_cap behind an ideal decoder, and the sampling switch is the
 * kit's transistors, as in the transistor chain.
 
-.subckt biquad_model inp inn outp outn vcm trim0 trim1 trim2 sample avdd avss
+.subckt biquad_model inp inn outp outn vcm trim0 trim1 trim2 sample ena avdd avss
 
 * common-mode reference
 Nref vcm avss vcm_model
@@ -26,7 +26,7 @@ Xc2n n2n trim0 trim1 trim2 avdd avss bank_model
 
 * output follower and sampling switch
 Nbuf n2p n2n fp fn vcm follower_model
-Xsw  fp fn sample outp outn avdd avss out_switch
+Xsw  fp fn sample ena outp outn avdd avss out_switch
 
 * wire load estimates, those of integ1, integ2 and the top cell
 Cwn1p n1p avss 100f

@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------
 Vdd  avdd 0 {vdd}
 Vdut avdd cell_vdd 0
-Xref vcm vcm vbp avdd 0 cm_ref
+Xref vcm vcm vbp avdd 0 avdd 0 cm_ref
 
 * ---------------------------------------------------------------------
 * swept common mode
@@ -25,10 +25,10 @@ Einnl innl cmb vinl 0 -0.5
 * ---------------------------------------------------------------------
 * devices under test, outputs held at the input common mode
 * ---------------------------------------------------------------------
-Xduth inph innh outph outnh vbp vbp cell_vdd 0 gm_cell
+Xduth inph innh outph outnh vbp vbp avdd cell_vdd 0 gm_cell
 Voph  outph cmb 0
 Vonh  outnh cmb 0
-Xdutl inpl innl outpl outnl vbp vbp avdd 0 gm_cell
+Xdutl inpl innl outpl outnl vbp vbp avdd avdd 0 gm_cell
 Vopl  outpl cmb 0
 Vonl  outnl cmb 0
 
