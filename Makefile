@@ -5,12 +5,12 @@ CONFIG  := signoff/clarion_biquad.toml
 comma   := ,
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := thd linearity ac trim noise cmloop refloop startup supply margin buffer system offset cell cell_margin
+BENCHES := thd linearity ac trim noise cmloop refloop startup supply margin buffer system offset cell cell_margin off wake
 LAYOUTS := build/layout/gm_cell.gds build/layout/cmfb.gds
 MODULES := gm_fit follower_fit vcm_fit thermometer
 OSDI    := $(MODULES:%=build/model/%.osdi)
 
-.PHONY: all tables test signoff main pending crossings layout model model_bench $(BENCHES)
+.PHONY: all tables test signoff main pending crossings layout model model_bench attempts $(BENCHES)
 
 all: test signoff
 
@@ -57,13 +57,26 @@ layout:
 	done
 
 # ---------------------------------------------------------------------
+# start-up records of the reference attempts
+# ---------------------------------------------------------------------
+# make attempts: the startup bench at tt, ss_cold and ff_hot on the tree
+# of each reference tried, into doc/attempts. Not run in CI.
+ATTEMPT := tools/attempt_record.sh
+
+attempts:
+	$(ATTEMPT) bias_startup_5_14 ef412b6 - "reference PMOS gate at 5/14 of avdd by a resistor divider (XRV1 to XRV14, tap after nine units), the first reference" doc/attempts/bias_startup_5_14.txt
+	$(ATTEMPT) bias_startup_0p354 a2265c8 - "the 5/14 divider trimmed to 0.354 of avdd by a short top resistor XRV0 (l=30)" doc/attempts/bias_startup_0p354.txt
+	$(ATTEMPT) bias_startup_threshold_divider b8b14b6 doc/attempts/bias_startup_threshold_divider.patch "the 5/11 divider of cm_ref ends on a native diode (w=10 l=1) so that the reference follows the native threshold, bottom segment l=150" doc/attempts/bias_startup_threshold_divider.txt
+	$(ATTEMPT) bias_startup_attenuator_copy b8b14b6 - "vcm at 5/11 of avdd through an attenuator copy in cm_ref (the reference of the second step, as landed before power-down)" doc/attempts/bias_startup_attenuator_copy.txt
+
+# ---------------------------------------------------------------------
 # crossings
 # ---------------------------------------------------------------------
 # make -j 2 crossings: each block's shortest bench at the supply and
 # temperature ends beyond the locked corners, and passives against
 # transistors. Not run in CI. Every run is repeated on each call.
 CROSS_CONFIG  := crossings/passives.toml
-CROSS_BENCHES := thd startup noise trim ac supply margin cmloop refloop buffer linearity cell cell_margin model
+CROSS_BENCHES := thd startup noise trim ac supply margin cmloop refloop buffer linearity cell cell_margin model off wake
 CROSSINGS     := ss_3v0_85c ss_3v6_m40c ss_3v6_85c ff_3v0_m40c ff_3v0_85c ff_3v6_m40c ss_low_rc ff_high_rc
 
 cross_ss_3v0_85c  := --corner ss_cold    --at vdd=3.0 --at temp=85
