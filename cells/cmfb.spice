@@ -32,6 +32,15 @@ XMPx  nx ny avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XMPo  vcmfb nx  avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ copy of the load, 5 uA at balance
 XMNo  vcmfb vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ unit copy
 
+* ---------------------------------------------------------------------
+* power-down
+* ---------------------------------------------------------------------
+* The tails and XMNo turn off through vbn. The node pull-downs give the
+* integrating nodes the same off state after any sleep.
+XMUo  vcmfb ena avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ least width; turns the sources off and fights only leakage
+XMLp  outp  enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ least width; 26 pF from 1.7 V to 1 mV in 1.1 us at ss_cold, 0.12 nA off at ff_hot
+XMLn  outn  enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMLp
+
 * lead-lag compensation
 XRZa  nx  nz1 avss sky130_fd_pr__res_high_po_0p35 l=105
 XRZb  nz1 nz2 avss sky130_fd_pr__res_high_po_0p35 l=105

@@ -19,8 +19,11 @@ XMFp avdd inp gp avss sky130_fd_pr__nfet_05v0_nvt w=48.8 l=1 ad=14.15 as=14.15 p
 XMFn avdd inn gn avss sky130_fd_pr__nfet_05v0_nvt w=48.8 l=1 ad=14.15 as=14.15 pd=98.18 ps=98.18
 * gm/ID 1.65 at 3.2 uA/um and vgs 1.21, nvt table tt (L=20 row), long
 * for a soft diode load
-XMAp gp gp avss avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
-XMAn gn gn avss avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMAp gp gp sap avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMAn gn gn san avss sky130_fd_pr__nfet_05v0_nvt w=1.22 l=20 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+* series switches open the diode loads when ena is low
+XMEp sap ena avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.97 kOhm at ss_cold, under 1 % of the diode's 1/gm; the replica in cm_ref has the same
+XMEn san ena avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMEp
 
 * ---------------------------------------------------------------------
 * input devices
@@ -34,6 +37,9 @@ XMPp1 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.98
 XMPp2 dp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
 XMPn1 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
 XMPn2 dn gn avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=6.832 l=16 ad=1.981 as=1.981 pd=14.24 ps=14.24
+* gate pull-ups, off while ena is high
+XMUp gp ena avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ least width, 18 kOhm at ss_cold; holds only leakage once the diode is open
+XMUn gn ena avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMUp
 
 * ---------------------------------------------------------------------
 * mirror diodes, three units per side

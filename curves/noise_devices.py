@@ -26,7 +26,7 @@ BLOCKS = tuple(TRANSCONDUCTORS.values()) + (
     "source resistors")
 ROLES = ("attenuator follower", "attenuator load", "input PMOS",
          "mirror diode", "mirror resistors", "output sink", "sink resistor",
-         "output sources", "source resistors", "dummy")
+         "output sources", "source resistors", "enable switch", "dummy")
 BUFFER_ROLES = ("follower", "follower sink", "sampling switch",
                 "clock driver")
 FET_ROLES = {
@@ -37,6 +37,7 @@ FET_ROLES = {
     "sink":            "output sink",
     "source":          "output sources",
 }
+ENABLE_NETS = ("ena", "enb")
 RESISTOR_ROLES = {
     "mirror diode":   "mirror resistors",
     "output sink":    "sink resistor",
@@ -279,7 +280,12 @@ def transconductor_roles(netlist, cell):
                if len({fet.drain, fet.gate, fet.source}) == 1]
     for fet in dummies:
         roles[fet.name] = "dummy"
-    active = [fet for fet in fets if fet not in dummies]
+    # power-down switches and pull-ups, off or fully on while the cell runs
+    enables = [fet for fet in fets
+               if fet not in dummies and fet.gate in ENABLE_NETS]
+    for fet in enables:
+        roles[fet.name] = "enable switch"
+    active = [fet for fet in fets if fet not in dummies + enables]
     for fet, role in classify("transconductor", active, diodes=True):
         roles[fet.name] = FET_ROLES[role]
     missing = [fet.name for fet in active if fet.name not in roles]

@@ -20,6 +20,8 @@ set gm_sizes {
     XMD    nfet_05v0_nvt    19.52  3    1   1
     XMK    nfet_05v0_nvt    46.85  3    2   2
     XMS    pfet_g5v0d10v5   11.71  2    1   1
+    XME    nfet_g5v0d10v5   2      0.5  1   1
+    XMU    pfet_g5v0d10v5   0.42   0.5  1   1
 }
 # XRD and XRK are wide because they set the matching of the mirror.
 # Every segment adds a contact head in the extracted cell, and the
@@ -38,10 +40,14 @@ set gm_resistor_sizes {
 set gm_devices {
     XMFp   XMF   avdd   inp    gp
     XMFn   XMF   avdd   inn    gn
-    XMAp   XMA   gp     gp     avss
-    XMAn   XMA   gn     gn     avss
+    XMAp   XMA   gp     gp     sap
+    XMAn   XMA   gn     gn     san
+    XMEp   XME   sap    ena    avss
+    XMEn   XME   san    ena    avss
     XMPp   XMP   dp     gp     avdd
     XMPn   XMP   dn     gn     avdd
+    XMUp   XMU   gp     ena    avdd
+    XMUn   XMU   gn     ena    avdd
     XMDp1  XMD   dp     dp     sdp1
     XMDp2  XMD   dp     dp     sdp2
     XMDp3  XMD   dp     dp     sdp3
@@ -80,12 +86,14 @@ set gm_resistors {
 }
 # Rows from the top. Each row lists its slots from the left (a group
 # name alone is a dummy), then the nets of the channel above it and of
-# the channel below it, nearest first.
+# the channel below it, nearest first. A device with l=0.5 must find its
+# drain and source nets on one side and its gate net alone on the other,
+# because its gate stub would sit too close to a drain or source stub.
 set gm_rows {
-    {{XMF XMFp XMFn XMAp XMAn XMFn XMFp XMF}
-     {avdd inp inn} {gp gn avss}}
-    {{XMS XMSp0 XMSn0 XMSp1 XMSn1 XMSp2 XMSn2 XMSp3 XMSn3 XMS}
-     {ssp0 ssn0 ssp1 ssn1 ssp2 ssn2 ssp3 ssn3 avdd} {outp outn vbp vcmfb}}
+    {{XMF XMFp XMFn XMAp XMAn XMFn XMFp XMF XMEp XMEn}
+     {avdd inp inn ena} {gp gn sap san avss}}
+    {{XMS XMSp0 XMSn0 XMSp1 XMSn1 XMSp2 XMSn2 XMSp3 XMSn3 XMS XMUp XMUn}
+     {ssp0 ssn0 ssp1 ssn1 ssp2 ssn2 ssp3 ssn3 avdd gp gn} {outp outn vbp vcmfb ena}}
     {{XMP XMPp XMPn XMP}
      {gp gn} {dp avdd dn}}
     {{XMP XMPn XMPp XMP}
@@ -97,7 +105,7 @@ set gm_rows {
      {sdp1 sdn1 skp sdp2 sdn2 skn sdp3 sdn3 avss
       ssp0 ssn0 ssp1 ssn1 ssp2 ssn2 ssp3 ssn3 avdd} {}}
 }
-set gm_ports {inp inn outp outn vcmfb vbp avdd avss}
+set gm_ports {inp inn outp outn vcmfb vbp ena avdd avss}
 
 # ---------------------------------------------------------------------
 # cmfb (sizes frozen)
@@ -106,6 +114,8 @@ set cmfb_sizes {
     XMA    nfet_05v0_nvt    2      2    1   1
     XMT    nfet_g5v0d10v5   2      4    1   1
     XMP    pfet_g5v0d10v5   10     1    1   1
+    XMU    pfet_g5v0d10v5   0.42   0.5  1   1
+    XML    nfet_g5v0d10v5   0.42   0.5  1   1
 }
 set cmfb_resistor_sizes {
     XRA    res_high_po_0p35  67     2
@@ -123,6 +133,9 @@ set cmfb_devices {
     XMPy   XMP   ny     ny     avdd
     XMPx   XMP   nx     ny     avdd
     XMPo   XMP   vcmfb  nx     avdd
+    XMUo   XMU   vcmfb  ena    avdd
+    XMLp   XML   outp   enb    avss
+    XMLn   XML   outn   enb    avss
 }
 set cmfb_resistors {
     XRA1   XRA   sa1    taila
@@ -133,10 +146,10 @@ set cmfb_resistors {
     XRZb   XRZb  nz1    nz2
 }
 set cmfb_rows {
-    {{XMP XMPo XMPx XMPy XMP}
-     {avdd} {nx ny vcmfb}}
-    {{XMA XMA1 XMB2 XMA2 XMB1 XMA}
-     {nx ny} {outp outn vcm sa1 sb2 sa2 sb1 avss}}
+    {{XMP XMPo XMPx XMPy XMP XMUo}
+     {avdd vcmfb} {nx ny ena}}
+    {{XMA XMA1 XMB2 XMA2 XMB1 XMA XMLp XMLn}
+     {nx ny enb} {outp outn vcm sa1 sb2 sa2 sb1 avss}}
     {{XMT XMTa XMNo XMTb XMT}
      {taila tailb vcmfb} {vbn avss}}
     {{XRA1 XRA2 XRB1 XRB2 XRZa XRZb}
@@ -144,7 +157,7 @@ set cmfb_rows {
 }
 # MIM capacitor right of the rows: w, l, top plate net, bottom plate net
 set cmfb_cap {45 45 nz2 vcmfb}
-set cmfb_ports {outp outn vcm vcmfb vbn avdd avss}
+set cmfb_ports {outp outn vcm vcmfb vbn ena enb avdd avss}
 
 # ---------------------------------------------------------------------
 # Drawing rules

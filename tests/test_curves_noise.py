@@ -143,8 +143,11 @@ def test_roles_of_the_schematic_cell(tmp_path):
     assert counts == {
         "attenuator follower": 2, "attenuator load": 2, "input PMOS": 4,
         "mirror diode": 6, "mirror resistors": 6, "output sink": 2,
-        "sink resistor": 2, "output sources": 8, "source resistors": 8}
+        "sink resistor": 2, "output sources": 8, "source resistors": 8,
+        "enable switch": 4}
     assert roles["xrkp"] == "sink resistor"
+    assert roles["xmep"] == "enable switch"
+    assert roles["xmun"] == "enable switch"
     assert roles["xrdn3"] == "mirror resistors"
     assert roles["xrsp0"] == "source resistors"
 

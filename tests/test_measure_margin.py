@@ -91,7 +91,10 @@ def test_transconductor_diodes():
     devices = read_cells((CELLS / "gm_cell.spice").read_text())["gm_cell"]
     found = classify("transconductor", devices, diodes=True)
     names = {device.name: role for device, role in found}
-    assert len(found) == len(devices)
+    enables = {"xmep", "xmen", "xmup", "xmun"}
+    assert enables <= {device.name for device in devices}
+    assert len(found) == len(devices) - len(enables)
+    assert not enables & set(names)
     assert names["xman"] == "attenuator_load"
     assert names["xmdn3"] == "mirror_diode"
     assert names["xmkn"] == "sink"
