@@ -115,4 +115,21 @@ XS5 b5 s5 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.
 XS6 b6 s6 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XS7 b7 s7 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* bottom-plate keepers
+* An off increment's bottom plate is tied to the top plate, so it neither
+* loads the node nor holds charge. Left floating, it follows every large
+* move of the node (1.5 V at wake-up) and leaks back over about 1 ms at
+* 85 C, which moves the cut-off for that long. The keepers share one
+* n-well on top, since this cell has no avdd pin.
+XK1 b1 s1 top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum size, only outruns the switch's leakage
+XK2 b2 s2 top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK3 b3 s3 top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK4 b4 s4 top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK5 b5 s5 top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK6 b6 s6 top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XK7 b7 s7 top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimate of the shared n-well against the substrate
+Cwwell top avss 15f
+
 .ends
