@@ -12,15 +12,18 @@ specification's ranges: ss and ff transistors at each supply and
 temperature pair that the locked corners leave out, and passives against
 transistors (ss transistors with low resistors and capacitors at 3.0 V
 and 85 C, ff transistors with high resistors and capacitors at 3.6 V and
--40 C). The runs are made by ``make -j 2 crossings``, which is not part
+-40 C). The runs are made by ``make crossings`` (here with -j 8), which is not part
 of CI. The passives crossing of ss transistors is a corner of its own in
 crossings/passives.toml, and that of ff transistors (ff_high_rc) is a
 corner of the project's configuration.
 
 The figures below come from that run on the final tree of 2026-12-25,
 with gm_cell and cmfb extracted from their layouts and every other cell
-from its schematic: 104 runs of 13 benches at 8 crossings, 1926 s of CPU
-time, no run failed to give its figures. ss and ff name the transistors;
+from its schematic: 128 runs of 16 benches at 8 crossings, 4733 s of CPU
+time on 8 cores, no run failed to give its figures. The off and wake
+benches of power-down joined the run in this step, and every figure
+below comes from the tree with the enables and the banks' bottom-plate
+keepers in. ss and ff name the transistors;
 their passives are those of ss_cold (high) and ff_hot (low) except in
 the two passives crossings.
 
@@ -45,14 +48,14 @@ input.
      - ss low rc
      - ff high rc
    * - THD (dBc)
-     - -61.0
+     - -65.2
      - -65.7
-     - -63.9
-     - -61.5
-     - -56.2
+     - -69.5
+     - -62.0
+     - -65.4
      - -66.5
-     - -61.3
-     - -62.6
+     - -66.1
+     - -62.7
    * - deviation (%)
      - 0.19
      - 0.20
@@ -63,59 +66,59 @@ input.
      - 0.19
      - 0.20
    * - f3db untrimmed (kHz)
-     - 118.4
-     - 252.2
-     - 158.6
-     - 255.9
-     - 167.4
-     - 349.9
-     - 148.4
-     - 276.6
+     - 118.2
+     - 251.8
+     - 158.3
+     - 255.3
+     - 167.1
+     - 349.1
+     - 148.0
+     - 276.0
    * - f3db trimmed (kHz)
-     - 200.5
-     - 212.0
-     - 188.9
-     - 215.3
-     - 199.1
-     - 208.6
-     - 210.0
-     - 195.5
+     - 200.0
+     - 211.6
+     - 188.5
+     - 214.9
+     - 198.6
+     - 208.2
+     - 209.4
+     - 195.2
    * - noise (uVrms)
-     - 141.9
+     - 141.8
      - 71.4
-     - 112.0
-     - 90.5
+     - 111.9
+     - 90.4
      - 145.8
      - 72.5
-     - 159.2
+     - 159.1
      - 66.2
    * - cm_pm_int1 (deg)
-     - 72.5
-     - 66.9
-     - 71.3
-     - 68.3
-     - 71.0
-     - 66.7
-     - 72.1
-     - 64.3
-   * - cm_pm_int2 (deg)
      - 72.3
+     - 66.7
+     - 71.1
      - 68.1
-     - 72.0
-     - 71.0
-     - 71.7
-     - 69.6
+     - 70.8
+     - 66.4
+     - 71.9
+     - 64.1
+   * - cm_pm_int2 (deg)
+     - 72.2
+     - 67.9
+     - 71.8
+     - 70.9
      - 71.6
-     - 65.2
+     - 69.5
+     - 71.5
+     - 65.0
    * - cm_loopgain_int1
-     - 6754
-     - 11345
-     - 6242
-     - 10947
+     - 6755
+     - 11352
+     - 6243
+     - 10950
      - 4683
-     - 9577
-     - 5406
-     - 8945
+     - 9580
+     - 5405
+     - 8958
    * - ref_loop_pm (deg)
      - 89.5
      - 89.5
@@ -128,12 +131,12 @@ input.
    * - vcm (V)
      - 1.359
      - 1.634
-     - 1.632
-     - 1.360
-     - 1.357
      - 1.633
+     - 1.360
      - 1.358
      - 1.634
+     - 1.359
+     - 1.635
    * - buffer_rout (kOhm)
      - 8.90
      - 7.90
@@ -144,50 +147,50 @@ input.
      - 6.60
      - 8.78
    * - sat_margin (V)
-     - 0.326
-     - 0.281
-     - 0.526
-     - 0.460
+     - 0.322
+     - 0.283
+     - 0.528
+     - 0.462
      - 0.250
-     - 0.438
-     - 0.138
-     - 0.124
+     - 0.439
+     - 0.135
+     - 0.126
    * - start-up, 1 ms ramp (us)
-     - 44.3
+     - 43.8
      - 33.5
      - 31.1
-     - 43.2
-     - 45.1
+     - 42.8
+     - 44.5
      - 32.6
-     - 44.9
-     - 31.8
+     - 44.2
+     - 31.9
    * - start-up, other runs (us)
-     - 2.12
+     - 2.14
      - 2.70
      - 2.55
      - 1.35
-     - 1.38
+     - 1.34
      - 1.54
-     - 1.49
-     - 6.04
+     - 1.43
+     - 6.05
    * - supply current (uA)
-     - 242
-     - 464
+     - 241
+     - 463
      - 380
-     - 312
-     - 300
-     - 536
+     - 311
+     - 299
+     - 535
      - 291
      - 508
    * - Gm of one gm_cell (uS)
      - 11.19
-     - 23.23
+     - 23.22
      - 14.99
-     - 18.52
+     - 18.51
      - 12.22
-     - 25.17
-     - 11.21
-     - 25.09
+     - 25.16
+     - 11.20
+     - 25.08
    * - F of one gm_cell
      - 4.80
      - 3.04
@@ -198,23 +201,59 @@ input.
      - 5.96
      - 2.82
    * - mirror pole (MHz)
-     - 3.93
-     - 6.46
-     - 4.79
-     - 6.37
-     - 4.71
-     - 7.80
-     - 4.36
-     - 6.78
+     - 3.92
+     - 6.45
+     - 4.77
+     - 6.35
+     - 4.69
+     - 7.79
+     - 4.34
+     - 6.77
    * - 1/f corner (kHz)
      - 1.55
-     - 4.51
-     - 2.49
-     - 2.77
+     - 4.50
+     - 2.48
+     - 2.76
      - 1.68
      - 4.63
      - 1.51
      - 5.12
+   * - off current (nA)
+     - 2.27
+     - 1.01
+     - 2.73
+     - 0.88
+     - 9.23
+     - 1.07
+     - 2.27
+     - 1.07
+   * - held drift, ena low (LSB)
+     - 0.044
+     - 0.045
+     - 0.044
+     - 0.057
+     - 0.057
+     - 0.058
+     - 0.056
+     - 0.046
+   * - wake-up (us)
+     - 10.4
+     - 11.4
+     - 10.4
+     - 8.4
+     - 9.4
+     - 7.4
+     - 8.4
+     - 12.4
+   * - wake-up after a toggle (us)
+     - 13.4
+     - 10.4
+     - 11.4
+     - 8.4
+     - 9.4
+     - 7.4
+     - 8.4
+     - 11.4
 
 3 Outcome
 =========
@@ -229,39 +268,40 @@ table with what was done about it.
      - Figure
      - Outcome
    * - startup, every crossing
-     - 31.1 to 45.1 us on the 1 ms ramp against 20 us
+     - 31.1 to 44.5 us on the 1 ms ramp against 20 us
      - Listed. The reference current follows avdd by design, as at the
-       locked corners (row bias_startup, pending). Every other start-up
-       run settles within 6.1 us.
+       locked corners (row bias_startup, out of reach after four recorded
+       attempts). Every other start-up run settles within 6.1 us.
    * - noise, ss low rc
-     - 159.2 uVrms against 150 (code 001, 210 kHz)
+     - 159.1 uVrms against 150 (code 001, 209 kHz)
      - Listed after three sizings (161.0, 156.2 and 160.2 uVrms). The
        low resistor corner cuts every degeneration drop by 15 %, and
        recovering it needs about 25 uA more at typical than the 350 uA
        supply row allows.
    * - ac, ss 3.0 85 and ff 3.6 -40
-     - untrimmed cut-off 118.4 and 349.9 kHz against 140 to 280 kHz
+     - untrimmed cut-off 118.2 and 349.1 kHz against 140 to 280 kHz
      - Listed. The window for vcm leaves the input device current a 2.4:1
        spread over the crossings (the design note, section 3), and the
-       MIM corner adds 1.26:1. The trim brings both to 200.5 and
-       208.6 kHz, and the locked row holds at every project corner.
+       MIM corner adds 1.26:1. The trim brings both to 200.0 and
+       208.2 kHz, and the locked row holds at every project corner.
    * - margin and startup, ff high rc
      - least saturation margin -0.007 V, and the node common modes in a
        limit cycle at code 000, in earlier sizings
      - Mended and kept as the corner ff_high_rc: the mirror drops were
        cut to 0.9, the source drops to 0.87 and the bias unit raised to
-       6.7 uA. Margin 0.124 V, start-up 6.0 us.
+       6.7 uA. Margin 0.126 V, start-up 6.0 us.
    * - margin and refloop, hot and low supply, earlier reference
      - vcm 1.706 V, deviation 9.05 %, replica loop dead at 3.6 V, -40 C
-     - Mended (design failures, entries 6 and 7): vcm now 1.357 to
-       1.634 V at every crossing, deviation at most 0.29 %.
+     - Mended (design failures, entries 6 and 7): vcm now 1.358 to
+       1.635 V at every crossing, deviation at most 0.29 %.
 
-The supply current exceeds 350 uA at the 3.6 V crossings (up to 536 uA
+The supply current exceeds 350 uA at the 3.6 V crossings (up to 535 uA
 at ff, 3.6 V, -40 C). That row is specified at the typical corner alone,
 so these figures are reported and judge nothing. The mirror pole of one
-extracted gm_cell falls to 3.93 MHz at ss, 3.0 V, 85 C against the plan's
-4 MHz, and the cut-off moves with it, which the trim absorbs (200.5 kHz
-there).
+extracted gm_cell falls to 3.92 MHz at ss, 3.0 V, 85 C against the plan's
+4 MHz, and the cut-off moves with it, which the trim absorbs (200.0 kHz
+there). The off current stays below 10 nA and the wake-up within 12.4 us
+at every crossing, so both power-down rows hold there as at the corners.
 
 4 Trim code at each corner and crossing
 =======================================
@@ -860,8 +900,8 @@ carry it, as the design note states.
 
 The model bench fits the model from block sweeps at the crossing itself
 and compares its THD with that of the transistors, both at the code that
-their own trim searches pick. It was run at every crossing by ``make -j 2
-crossings`` (the model targets alone, build/crossings/model/), with
+their own trim searches pick. It was run at every crossing in the same
+``make crossings`` run (build/crossings/model/), with
 gm_cell and cmfb extracted. Every run gave its figures and met the 3 dB
 of the model rows. The figures are listed in the next table.
 
@@ -877,56 +917,55 @@ of the model rows. The figures are listed in the next table.
    * - ss, 3.0 V, 85 C
      - 11.19
      - 0, 0
-     - -60.95
-     - -61.01
-     - 0.06
+     - -65.36
+     - -65.21
+     - 0.15
    * - ss, 3.6 V, -40 C
-     - 23.23
+     - 23.22
      - 4, 4
-     - -65.91
-     - -65.67
-     - 0.24
+     - -65.92
+     - -65.70
+     - 0.22
    * - ss, 3.6 V, 85 C
      - 14.99
      - 2, 2
-     - -63.72
-     - -63.92
-     - 0.20
+     - -69.15
+     - -69.49
+     - 0.34
    * - ff, 3.0 V, -40 C
-     - 18.52
+     - 18.51
      - 4, 4
      - -61.89
-     - -61.46
-     - 0.43
+     - -61.99
+     - 0.09
    * - ff, 3.0 V, 85 C
      - 12.22
      - 2, 2
-     - -56.26
-     - -56.17
-     - 0.09
+     - -64.79
+     - -65.45
+     - 0.66
    * - ff, 3.6 V, -40 C
-     - 25.17
+     - 25.16
      - 6, 6
-     - -66.72
-     - -66.46
-     - 0.26
+     - -66.78
+     - -66.48
+     - 0.29
    * - ss, low passives, 3.0 V, 85 C
-     - 11.21
+     - 11.20
      - 1, 1
-     - -61.64
-     - -61.31
-     - 0.32
+     - -65.19
+     - -66.06
+     - 0.87
    * - ff, high passives, 3.6 V, -40 C
-     - 25.09
+     - 25.08
      - 5, 5
-     - -64.80
-     - -62.59
-     - 2.21
+     - -64.86
+     - -62.68
+     - 2.18
 
-The worst THD of all, -56.2 dBc at ff, 3.0 V, 85 C, is the one that the
-cells alone explained least (-65.6 dBc in the review of the model's
-plan). The model reproduces it within 0.1 dB because it keeps the
-bottom-plate switches of the capacitor banks, whose conduction when off
-grows with temperature. ff transistors with high passives at 3.6 V and
--40 C remain the largest error, where the output devices have the least
-saturation margin of the chain (0.124 V).
+The worst THD of the crossings was -56.2 dBc at ff, 3.0 V, 85 C before the
+banks' off bottom plates got their keepers (list of design failures,
+entry 19), and is now -65.4 dBc there. The worst is now -62.0 dBc at ff,
+3.0 V, -40 C. ff transistors with high passives at 3.6 V and -40 C
+remain the largest model error, where the output devices have the least
+saturation margin of the chain (0.126 V).

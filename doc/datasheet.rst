@@ -21,14 +21,14 @@ and 4). A native source follower attenuates each input onto the gate of a
 PMOS whose source is at avdd, and a degenerated native mirror carries the
 PMOS drain current to the integrating node. The pair has no tail, so its
 error follows the alpha-power law of the input device. The distortion at
-full scale is -65.2 dBc at typical and -60.5 dBc at the worst corner,
+full scale is -65.0 dBc at typical and -60.5 dBc at the worst corner,
 against the -40 dBc that the SAR needs. A 3-bit geometric capacitor trim
 brings the cut-off within 10 % of 200 kHz at every corner.
 
 Every figure in this datasheet names its source: the transistors with the
 drawn gm_cell and cmfb extracted from their layouts (capacitance only)
 and every other cell from its schematic with junction areas and estimated
-wire loads ("extracted core"), or the behavioural model of section 8
+wire loads ("extracted core"), or the behavioural model of section 9
 ("model"). The runs are named in each section.
 
 2 Block diagram
@@ -47,7 +47,8 @@ output.
                   ^       cmfb                           cmfb                  switch            load
                   +-- gm_damp (1.41, crossed, node 1 to node 1)
   cm_ref ---> vcm (5/11 avdd, reference of both cmfb, pin), vbp (sources)
-  bias_core ---> vbn (cmfb, follower sinks)                     sample ---> clock driver ---> switch
+  bias_core ---> vbn (cmfb, follower sinks), enb          sample, ena ---> clock driver ---> switch
+  ena ---> every leaf that draws current; bias_core buffers its complement enb once
 
 The transfer is V2/Vin = gm1 gm2 / (s^2 C^2 + s C gm4 + gm2 gm3). With
 gm2 = gm3 = Gm and gm4 = 1.41 Gm the quality factor is 0.707, and gm1 =
@@ -88,6 +89,10 @@ The pins of the top cell clarion_biquad are listed in the next table.
      - input
      - avdd logic
      - 1 MS/s track clock from the SAR, high = track
+   * - ena
+     - input
+     - avdd logic
+     - enable, high = on; low = power-down (section 8)
    * - outp, outn
      - output
      -
@@ -150,7 +155,7 @@ record).
 
 The common-mode range is set by the gain, which falls 4 to 7 dB per volt
 of driver common mode (section 7.4). Above it the chain can settle in a
-second dc state (section 10).
+second dc state (section 11).
 
 5 Electrical characteristics
 ============================
@@ -160,7 +165,12 @@ from the extracted core. Each row gives its run: "sign-off" is ``signoff
 run signoff/clarion_biquad.toml`` on the final tree, "model bench" is
 bench model of the same configuration (``signoff sim`` at the four
 corners), and "curves" and "sweeps" are the runs of ``make curves`` and
-``make sweeps``. Min and max are taken over the corners, typ is tt.
+``make sweeps``. Min and max are taken over the corners, typ is tt. The
+sign-off and the sweeps ran on the tree with power-down (section 8). The
+runs of ``make curves`` were made before the enable devices and the
+banks' bottom-plate keepers were added, and the sign-off shows that these
+moved the on-state figures by 0.3 dB and 0.1 uVrms or less except THD at
+ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +183,15 @@ corners), and "curves" and "sweeps" are the runs of ``make curves`` and
      - Unit
      - Source and run
    * - THD, 0.8 Vppd, 50 kHz, picked code, held samples
-     - -65.2
-     - -65.2
+     - -68.0
+     - -65.0
      - -60.5
      - dBc
      - extracted core, sign-off (limit -40)
    * - THD, 10 mismatch samples at tt
      - -65.8
      -
-     - -63.8
+     - -64.3
      - dBc
      - extracted core, sign-off (limit -40)
    * - Deviation from linearity of one gm_cell, +/-0.4 V
@@ -191,15 +201,15 @@ corners), and "curves" and "sweeps" are the runs of ``make curves`` and
      - %
      - extracted core, sign-off (limit 2)
    * - -3 dB frequency, code 011
-     - 180.5
-     - 198.5
-     - 276.5
+     - 180.1
+     - 198.1
+     - 276.0
      - kHz
      - extracted core, sign-off (limit 140 to 280)
    * - -3 dB frequency, picked code
-     - 187.3
-     - 198.5
-     - 214.9
+     - 187.0
+     - 198.1
+     - 214.4
      - kHz
      - extracted core, sign-off (limit 180 to 220)
    * - Passband gain, 50 kHz, from a supply ramp
@@ -210,7 +220,7 @@ corners), and "curves" and "sweeps" are the runs of ``make curves`` and
      - extracted core, sign-off (limit -1 to 1)
    * - Alias rejection, 850 kHz against 50 kHz
      -
-     - 25.7
+     - 25.8
      -
      - dB
      - extracted core, sign-off, tt only (limit 20)
@@ -227,15 +237,15 @@ corners), and "curves" and "sweeps" are the runs of ``make curves`` and
      - uVrms
      - extracted core, .noise estimate, curves
    * - Common-mode phase margin, node 1
-     - 64.3
-     - 70.0
-     - 70.1
+     - 64.1
+     - 69.8
+     - 69.9
      - deg
      - extracted core, sign-off (limit 55)
    * - Common-mode phase margin, node 2
-     - 65.2
-     - 71.5
-     - 71.8
+     - 65.0
+     - 71.4
+     - 71.7
      - deg
      - extracted core, sign-off (limit 55)
    * - Replica loop phase margin
@@ -251,11 +261,12 @@ corners), and "curves" and "sweeps" are the runs of ``make curves`` and
      - kOhm
      - schematic, sign-off (limit 27)
    * - Supply current, clock running, no input
-     - 257.4
-     - 346.3
-     - 508.4
+     - 257.0
+     - 345.7
+     - 507.6
      - uA
-     - extracted core, sign-off at tt (limit 350), curves
+     - extracted core, sign-off at tt (limit 350), supply bench at
+       the other corners
    * - Start-up, 10 us ramp, code 011
      -
      - 0.8
@@ -265,27 +276,39 @@ corners), and "curves" and "sweeps" are the runs of ``make curves`` and
    * - Start-up, 1 ms ramp
      - 30.2
      - 32.5
-     - 43.0
+     - 42.6
      - us
      - extracted core, sign-off (limit 20, unmet)
    * - Untrimmed offset, sigma of 30 samples at tt
      -
-     - 6.92
+     - 6.49
      -
      - mV
      - extracted core, sign-off (stretch 5, unmet)
    * - Gm of one gm_cell
      - 16.16
-     - 16.23
-     - 25.09
+     - 16.22
+     - 25.08
      - uS
      - extracted core, model bench
    * - Model THD error against the transistors
-     - 0.34
-     - 0.34
-     - 2.21
+     - 0.47
+     - 0.47
+     - 2.18
      - dB
      - model and extracted core, model bench (limit 3)
+   * - Off current, ena low, 100 us after ena falls
+     - 0.83
+     - 1.18
+     - 10.9
+     - nA
+     - extracted core, sign-off (limit 1000)
+   * - Wake-up, 0.2 V differential DC input
+     - 7.4
+     - 10.4
+     - 13.4
+     - us
+     - extracted core, sign-off (limit 20)
    * - SNDR estimate, 0.8 Vppd, 50 kHz
      - 60.1
      - 63.1
@@ -294,9 +317,11 @@ corners), and "curves" and "sweeps" are the runs of ``make curves`` and
      - model distortion with .noise, sweeps
 
 The supply current at every corner and crossing is listed in the next
-table, from bench supply of ``make curves`` (doc/supply_current.csv). Only
-tt is judged against the 350 uA of the specification. No current was
-added in this step, so the 3.7 uA left at tt is the margin of the row.
+table, from bench supply in the sign-off (tt), in ``signoff sim`` runs at
+the other three corners and in ``make crossings``, all on the extracted
+core with the enables in. Only tt is judged against the 350 uA of the
+specification. The enables added no current, so the 4.3 uA left at tt is
+the margin of the row.
 
 .. list-table::
    :header-rows: 1
@@ -304,27 +329,27 @@ added in this step, so the 3.7 uA left at tt is the margin of the row.
    * - Transistors, passives, supply, temperature
      - Current (uA)
    * - tt, typical, 3.3 V, 27 C
-     - 346.3
+     - 345.7
    * - ss, high, 3.0 V, -40 C (ss_cold)
-     - 257.4
+     - 257.0
    * - ff, low, 3.6 V, 85 C (ff_hot)
-     - 451.4
+     - 450.6
    * - ff, high, 3.6 V, -40 C (ff_high_rc)
-     - 508.4
+     - 507.6
    * - ss, high, 3.0 V, 85 C
-     - 241.6
+     - 241.2
    * - ss, high, 3.6 V, -40 C
-     - 463.8
+     - 463.1
    * - ss, high, 3.6 V, 85 C
-     - 380.4
+     - 379.8
    * - ff, low, 3.0 V, -40 C
-     - 311.7
+     - 311.1
    * - ff, low, 3.0 V, 85 C
-     - 299.6
+     - 299.1
    * - ff, low, 3.6 V, -40 C
-     - 536.1
+     - 535.1
    * - ss, low, 3.0 V, 85 C
-     - 291.4
+     - 290.9
 
 6 Trim
 ======
@@ -470,7 +495,7 @@ doc/sweep_thd_frequency.csv). Each point runs at the code of its own trim
 search. The sweep decks put a time point every 0.25 ns on the falling
 clock edge, because with the simulator's default steps the charge
 injection of the sampling switch is resolved only to 10 to 70 uV from
-sample to sample (section 10). Their THD at 0.8 Vppd and 50 kHz
+sample to sample (section 11). Their THD at 0.8 Vppd and 50 kHz
 therefore differs by up to 0.6 dB from that of the thd bench.
 
 .. image:: sweep_thd_amplitude.png
@@ -548,7 +573,7 @@ Against frequency, THD is highest between 50 and 70 kHz, from -60.3 dBc
 (ss_cold) to -69.2 dBc (ff_hot), and falls steeply above 100 kHz, where
 the third harmonic lies beyond the cut-off. These records start 1 ms
 after the tone, because a slow transient follows the tone's onset at
-ff_hot (section 10).
+ff_hot (section 11).
 
 A coherent record of 16384 held samples (819 cycles, 49.99 kHz, 0.8
 Vppd) was run on the model at each corner (bench spectrum of ``make
@@ -840,7 +865,245 @@ follows their resistors (list of design failures, entry 13).
 
 .. image:: offset.png
 
-8 Behavioural model
+8 Power-down
+============
+
+With ena low the filter draws only leakage. Every leaf that draws current
+has its own enable, driven by ena and by its complement enb, which
+bias_core buffers once. The off state of each block is given in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Off state
+   * - bias_core
+     - The mirror gates vp are pulled to avdd and vbn to avss. The
+       start-up pull-up has its gates on enb and kick is pulled to avss,
+       so the start-up circuit draws nothing and cannot fight the
+       pull-downs.
+   * - cm_ref
+     - Both attenuator loads are opened by series switches, the replica
+       and reference gates are pulled to avdd, the 5/11 divider is
+       opened at its avss end, RK is opened by a series switch, vbp is
+       pulled to avdd and vcm to avss.
+   * - gm_in, gm_cell, gm_damp
+     - Each attenuator load is opened by a series switch and each
+       input-device gate is pulled to avdd, so neither the follower nor
+       the input device conducts at any input level. The output sources
+       are off through vbp and vcmfb.
+   * - cmfb
+     - The tails are off through vbn, vcmfb is pulled to avdd, and both
+       integrating nodes are pulled to avss, so the off state is the same
+       after any sleep.
+   * - out_buffer
+     - The follower sinks are off through vbn. ena is the second input of
+       the clock driver's first gate (a NAND with sample), so hold stays
+       high and track low and the sampling switch stays open whatever the
+       SAR clock does.
+   * - trim_cap
+     - Static CMOS, unchanged.
+
+The attenuator switches are 0.63 to 0.69 % of the attenuator diode's 1/gm
+at tt, ss_cold, ff_hot and ss, 3.0 V, 85 C (operating point and DC sweep
+of one attenuator half with its switch), so the attenuation, THD and vcm are as before. The divider is
+opened at its avss end because a switch at the avdd end would lower vcm,
+which raises the supply current. The enable devices add no current in
+operation: the supply current at tt is 345.7 uA, against 346.3 uA before
+power-down was added, and THD and noise moved by 0.3 dB and 0.1 uVrms or
+less at every corner except THD at ff_hot (section 8.4).
+
+8.1 Off current
+---------------
+
+The off current is the avdd current averaged over the clock period that
+ends 100 us after ena falls, from a transient with the 1 MS/s clock
+running and the driver holding both inputs at avss, at the old vcm (5/11
+of avdd) or at avdd (bench off). The three input levels agree to four
+digits, because the inputs see only the gates of gm_in's followers,
+whose sources the pull-ups hold at avdd. Every figure comes from the
+extracted core.
+
+The off current at every corner and crossing is listed in the next
+table, from the sign-off (corners) and ``make crossings`` (crossings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors, passives, supply, temperature
+     - Inputs at avss (nA)
+     - Inputs at old vcm (nA)
+     - Inputs at avdd (nA)
+     - Held drift (LSB)
+   * - tt, typical, 3.3 V, 27 C (tt)
+     - 1.18
+     - 1.18
+     - 1.18
+     - 0.051
+   * - ss, high, 3.0 V, -40 C (ss_cold)
+     - 0.83
+     - 0.83
+     - 0.83
+     - 0.045
+   * - ff, low, 3.6 V, 85 C (ff_hot)
+     - 10.9
+     - 10.9
+     - 10.9
+     - 0.058
+   * - ff, high, 3.6 V, -40 C (ff_high_rc)
+     - 1.07
+     - 1.07
+     - 1.07
+     - 0.046
+   * - ss, high, 3.0 V, 85 C
+     - 2.27
+     - 2.27
+     - 2.27
+     - 0.044
+   * - ss, high, 3.6 V, -40 C
+     - 1.01
+     - 1.01
+     - 1.01
+     - 0.045
+   * - ss, high, 3.6 V, 85 C
+     - 2.73
+     - 2.73
+     - 2.73
+     - 0.044
+   * - ff, low, 3.0 V, -40 C
+     - 0.88
+     - 0.88
+     - 0.88
+     - 0.057
+   * - ff, low, 3.0 V, 85 C
+     - 9.23
+     - 9.23
+     - 9.23
+     - 0.057
+   * - ff, low, 3.6 V, -40 C
+     - 1.07
+     - 1.07
+     - 1.07
+     - 0.058
+   * - ss, low, 3.0 V, 85 C
+     - 2.27
+     - 2.27
+     - 2.27
+     - 0.056
+
+The per-block split at ff_hot (inputs at avss, schematic, avdd of each
+block measured apart) is 6.7 nA in the four capacitor banks (decoders,
+bottom-plate switches and keepers), 2.4 nA in the four
+transconductors, 0.9 nA in cm_ref, 0.7 nA in out_buffer (0.3 nA of it the
+clock's charge into the stopped NAND) and 0.3 nA in bias_core. The
+off-current row holds 1000 nA at every corner, and the goal of 100 nA is
+met everywhere.
+
+The charge on the SAR capacitors stays where the last hold phase left
+it. Over the 100 us the held differential voltage moves by 0.045 to
+0.058 LSB (0.78 mV) at the four corners, against 0.5 LSB in the
+project's row. A clock driver that ena did not stop would close the
+switches onto the capacitors on every track phase. That case, with the
+clock driver of the step before power-down, drew 230 nA and moved the
+held voltage by 1.46 LSB at tt (bench off, schematic).
+
+8.2 Wake-up
+-----------
+
+Wake-up is the time from ena rising until both bias currents are within
+5 % of their final values, both node common modes within 50 mV of vcm and
+the held differential output within 1 LSB of its settled value, with a DC
+input of 0.2 V differential from a driver that takes its common mode from
+vcm (bench wake). The bench starts from the operating point with ena low,
+which is the state after any sleep, and takes the final values from a
+run with ena high throughout. The times are listed in the next table,
+from the extracted core in the sign-off (corners) and ``make crossings``
+(crossings), with those of the toggle run of section 8.3. The worst is
+13.4 us at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors, passives, supply, temperature
+     - Wake-up (us)
+     - After a toggle (us)
+   * - tt, typical, 3.3 V, 27 C (tt)
+     - 10.4
+     - 10.4
+   * - ss, high, 3.0 V, -40 C (ss_cold)
+     - 13.4
+     - 12.4
+   * - ff, low, 3.6 V, 85 C (ff_hot)
+     - 7.4
+     - 8.4
+   * - ff, high, 3.6 V, -40 C (ff_high_rc)
+     - 12.4
+     - 11.4
+   * - ss, high, 3.0 V, 85 C
+     - 10.4
+     - 13.4
+   * - ss, high, 3.6 V, -40 C
+     - 11.4
+     - 10.4
+   * - ss, high, 3.6 V, 85 C
+     - 10.4
+     - 11.4
+   * - ff, low, 3.0 V, -40 C
+     - 8.4
+     - 8.4
+   * - ff, low, 3.0 V, 85 C
+     - 9.4
+     - 9.4
+   * - ff, low, 3.6 V, -40 C
+     - 7.4
+     - 7.4
+   * - ss, low, 3.0 V, 85 C
+     - 8.4
+     - 8.4
+
+The wake-up at tt is shown below (bench wake at tt, extracted core). The
+bias currents settle within about 1 us and vcm within about 1.5 us. The
+nodes then wait near avss while vcmfb comes down from avdd, and rise at
+0.3 to 0.4 V/us at ss_cold and ff_high_rc, so the common modes are in
+their band after 6.8 to 8.1 us there. The 0.2 V step then needs 5 to 6
+us more to settle to 1 LSB. The goal of 10 us is reached only at ff_hot
+and at ff, 3.0 V, 85 C, because it needs vcmfb precharged near its
+operating level at wake, which the off state (vcmfb at avdd) does not
+give. A SAR should not trust a conversion until 20 us after ena rises.
+
+.. image:: wake.png
+
+8.3 Mode changes
+----------------
+
+ena may change at any time, with the clock running and a signal present.
+When ena falls the sampling switch opens within the clock driver's
+delay, whatever the phase of sample, and the SAR capacitors keep their
+charge (section 8.1). The node pull-downs take a 26 pF node from 1.7 V
+to 10 mV in 0.82 us at ss_cold (one-device run), and vcm is pulled to
+avss with them.
+When ena rises the chain starts from that state, so a short sleep and a
+long one end in the same wake-up. The toggle run holds ena low for 12 us
+while a 0.8 Vppd, 50 kHz tone and the clock run, raises it again, and
+compares the held samples with those of a run with ena high throughout.
+They come back within 1 LSB in the times of the table in section 8.2.
+
+8.4 Bottom plates of the off increments
+---------------------------------------
+
+Each switched increment of the capacitor banks has a minimum PMOS keeper
+that ties its bottom plate to its top plate while the increment is off.
+Without it an off bottom plate floats, follows the 1.5 V move of its node
+at wake-up and leaks back over about 1 ms at 85 C, which held the toggle
+run's samples 1.8 LSB off for the whole record at ff_hot (list of design
+failures, entry 19). The keepers also remove the slow transient after
+the onset of a tone at 85 C, so THD at ff_hot in the thd bench is now
+-68.0 dBc against -62.5 dBc before, while tt, ss_cold and ff_high_rc
+moved by 0.3 dB or less (sign-off).
+
+9 Behavioural model
 ===================
 
 The model stands for the transistors in the records that are too long for
@@ -869,9 +1132,9 @@ bench, on the same cells that the transistor runs use.
   fitted level. The model runs its own trim search.
 
 The fitted figures at the four corners are listed in the next table, from
-the model bench (``signoff sim signoff/clarion_biquad.toml model --corner
-tt,ss_cold,ff_hot,ff_high_rc``, extracted core). The deviation of the
-linearity bench is that of the sign-off.
+the model bench in the sign-off (extracted core). The deviation of the
+linearity bench is that of the same run. The CPU times come from that
+run too, with eight runs sharing the cores.
 
 .. list-table::
    :header-rows: 1
@@ -889,23 +1152,23 @@ linearity bench is that of the sign-off.
    * - Overdrive of the input device (V)
      - 1.06
      - 0.81
-     - 1.32
+     - 1.31
      - 1.17
    * - Attenuator gain
      - 0.818
      - 0.814
      - 0.822
-     - 0.829
+     - 0.830
    * - Deviation of the input device alone, alpha-power law (%)
      - -0.063
      - -0.099
      - -0.043
      - -0.063
    * - Gm of gm_cell (uS)
-     - 16.23
-     - 16.81
+     - 16.22
+     - 16.80
      - 16.16
-     - 25.09
+     - 25.08
    * - Deviation of gm_cell, fitted polynomial at 0.4 V (%)
      - -0.189
      - -0.327
@@ -919,7 +1182,7 @@ linearity bench is that of the sign-off.
    * - Mirror pole of gm_cell (MHz)
      - 6.0
      - 5.7
-     - 6.3
+     - 6.2
      - 7.4
    * - Output conductance of gm_cell per side (uS)
      - 0.085
@@ -930,46 +1193,45 @@ linearity bench is that of the sign-off.
      - 0.861, -0.0020
      - 0.859, -0.0025
      - 0.861, -0.0018
-     - 0.864, -0.0013
+     - 0.864, -0.0015
    * - Picked code, model and transistors
      - 3, 3
      - 2, 2
      - 4, 4
      - 5, 5
    * - Cut-off at the picked code, model and transistors (kHz)
-     - 199.3, 198.5
-     - 215.8, 214.9
-     - 188.2, 187.3
-     - 196.1, 195.5
+     - 198.9, 198.1
+     - 215.5, 214.4
+     - 187.9, 187.0
+     - 195.9, 195.2
    * - THD, model (dBc)
-     - -65.57
-     - -61.12
-     - -61.42
-     - -64.80
+     - -65.45
+     - -61.14
+     - -68.69
+     - -64.86
    * - THD, transistors (dBc)
-     - -65.22
-     - -60.50
-     - -62.48
-     - -62.59
+     - -64.97
+     - -60.52
+     - -68.04
+     - -62.68
    * - THD error (dB)
-     - 0.34
-     - 0.63
-     - 1.05
-     - 2.21
+     - 0.47
+     - 0.62
+     - 0.65
+     - 2.18
    * - CPU time of the THD point, model and transistors (s)
-     - 2.3, 40.3
-     - 2.2, 40.2
-     - 2.7, 45.5
-     - 2.6, 43.6
+     - 6.9, 68.8
+     - 6.7, 69.2
+     - 9.7, 73.3
+     - 7.6, 80.1
 
 The locked row holds the error within 3 dB at tt, and a row of the
 project's holds it at ss_cold, ff_hot and ff_high_rc, since the curves of
 section 7.2 come from the model there. At the supply and temperature
-crossings the error is 0.06 to 0.43 dB (``make crossings``). At 85 C the
-off bottom-plate switches of the banks add distortion that the cells
-alone do not explain. With ideal switches the model read -66.4 dBc at
-ff_hot, 3.9 dB better than the transistors, so the model keeps the kit's
-switches. The 2.2 dB left at ff_high_rc, where the output devices have
+crossings the error is 0.09 to 0.87 dB (``make crossings``). At 85 C the
+off bottom-plate switches of the banks added distortion that the cells
+alone do not explain, so the model keeps the kit's switches, and with
+them the keepers of section 8.4. The 2.2 dB left at ff_high_rc, where the output devices have
 the least room, comes from the interplay of output swing and
 transconductance that the separable fits with held outputs cannot show.
 
@@ -985,15 +1247,16 @@ range that the trim covers) catches a slip in a fitted cell that moves
 the model and the transistors together. The planted fault of the
 sign-off halves the sink resistors of gm_cell and is caught there.
 
-9 Layout, area and departures from the plan
-===========================================
+10 Layout, area and departures from the plan
+============================================
 
 gm_cell and cmfb are drawn by layout/draw.tcl with Magic's device
 generators, with the input pair in a two-by-two common-centroid array
 with dummies, the mirror diodes and sinks interdigitated, and a guard
 ring. Both pass DRC in the kit's KLayout deck and in Magic's full rules
 and match their schematics in LVS (sign-off of signoff/gm_cell.toml and
-signoff/cmfb.toml). The other cells are not drawn yet. The areas are
+signoff/cmfb.toml). Both carry their enable devices (section 8), drawn at
+the ends of existing rows. The other cells are not drawn yet. The areas are
 listed in the next table (doc/area.csv): the bounding boxes of the drawn
 cells from their GDS, and the MIM plate area of the banks from the
 schematic.
@@ -1006,12 +1269,12 @@ schematic.
      - Area (um2)
      - In the filter
    * - gm_cell
-     - 102.58 x 205.29 um
-     - 21 058
+     - 102.58 x 210.09 um
+     - 21 551
      - 2 (gm2 and gm3); gm_in and gm_damp are not drawn
    * - cmfb
-     - 89.07 x 118.69 um
-     - 10 572
+     - 89.07 x 120.29 um
+     - 10 714
      - 2
    * - trim_cap bank, MIM plates
      - 25.94 pF with every increment in
@@ -1030,11 +1293,11 @@ crossings. After trim the output noise goes as the square root of
 kT F / Gm, and at ss and ff transistors with 3.0 V and 85 C the first
 sizing gave 170.6 and 172.8 uVrms against 150. More Gm and capacitance
 per unit of current (a native mirror at k = 0.8 and 1.22 times the input
-current) brought them to 141.9 and 145.8 uVrms within the 350 uA supply
+current) brought them to 141.8 and 145.8 uVrms within the 350 uA supply
 row (design note, sections 1 and 4). The cost is the MIM area of the
 banks.
 
-10 Unmet figures
+11 Unmet figures
 ================
 
 Every figure that misses its limit, or a case that stays open, is listed
@@ -1049,24 +1312,25 @@ pending list, which CI prints.
      - Value
      - Reason
    * - Start-up after a 1 ms supply ramp (limit 20 us)
-     - 30.2 to 43.0 us
+     - 30.2 to 42.6 us
      - The reference current follows avdd with about three times its
        relative change, so that vcm stays at 5/11 of avdd while the
-       input device's source sits at avdd. Four references were tried.
+       input device's source sits at avdd. Four references were tried,
+       and their records (doc/attempts) put the row out of reach.
    * - Noise at ss transistors, low passives, 3.0 V, 85 C (limit 150)
-     - 159.2 uVrms
+     - 159.1 uVrms
      - Every degeneration drop falls by 15 % with the resistors. Three
        sizings gave 161.0, 156.2 and 160.2 uVrms. By a first-order
        estimate from the breakdown, 150 uVrms needs about 22 uA more in
        gm2, and the supply row leaves 3.7 uA.
    * - Untrimmed cut-off at ss, 3.0 V, 85 C and ff, 3.6 V, -40 C
        (limit 140 to 280 kHz)
-     - 118.4 and 349.8 kHz
+     - 118.2 and 349.1 kHz
      - Gm spans 2.25:1 over the crossings because the vcm window fixes
        the gate level of the input device. The trim brings both to
-       200.5 and 208.5 kHz.
+       200.0 and 208.2 kHz.
    * - Untrimmed offset sigma (stretch 5 mV)
-     - 6.92 mV
+     - 6.49 mV
      - The sink resistors of the mirrors set most of the variance;
        wider ones gave 5.96 mV for 55 % more cell area.
    * - Noise at the worst trim pick
@@ -1082,13 +1346,6 @@ pending list, which CI prints.
      - in triode at ff_high_rc
      - The cmfb makes up the current; the margins, loops and start-up
        hold there.
-   * - THD at ff_hot, thd bench
-     - -62.5 dBc, conservative
-     - A slow transient of about a millisecond follows the tone's onset
-       at 85 C, as the off bottom-plate switches of the banks settle.
-       The bench's record starts 20.75 us after the tone. On the model,
-       records that start 1 ms in give -68.7 to -68.9 dBc against -62.4
-       from the bench's start.
    * - Time step of the thd bench
      - up to 1 dB on the model error
      - With the simulator's default steps the sampling switch's charge
@@ -1096,3 +1353,7 @@ pending list, which CI prints.
        ff_hot. A time point every 0.25 ns on the falling edge takes the
        model error there from 1.05 to 0.07 dB. The sweeps use it; the
        thd bench and the model bench do not yet.
+   * - Wake-up goal (10 us; the rows hold 20 us)
+     - 10.4, 13.4 and 12.4 us at tt, ss_cold and ff_high_rc
+     - The nodes wait near avss while vcmfb slews down from avdd. The
+       goal needs vcmfb precharged near its operating level at wake.

@@ -530,7 +530,7 @@ curves``, outside CI, with gm_cell and cmfb extracted.
        description.
      - The datasheet states the departure with its reason and the area
        (51 511 um2 of MIM in the four banks).
-     - datasheet, section 9
+     - datasheet, section 10
    * - V6
      - blocks the main job
      - ``make main`` on a fresh clone stopped for want of the layout.
@@ -538,3 +538,120 @@ curves``, outside CI, with gm_cell and cmfb extracted.
        as make prerequisites, and CI runs ``make main`` before it
        builds the model.
      - .ci/run
+
+10 Review of the plan for power-down
+====================================
+
+The plan for power-down (an enable pin ena, an enable in every leaf that
+draws current, an off-current row and a wake-up row) was broken by
+working the off state, the wake-up and the mode changes through the cell
+netlists with the project's gm/ID tables, before any enable device was
+added. No simulation was run for the review itself. The five cases and
+what now covers them are listed in the next table. Figures come from
+``signoff run`` of the project's configuration on the final tree, with
+gm_cell and cmfb extracted, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+   * - P1
+     - fails a row
+     - ena low at ff, 3.6 V, -40 C. The start-up pull-up of bias_core,
+       with its gates at avss, conducts whenever kick is below avdd
+       (0.8 to 1.3 uA), and the native MK of cm_ref leaks through RK at
+       zero gate voltage, so the off current would be near 1 uA.
+     - The pull-up's gates are on enb, kick is pulled to avss, and a
+       switch opens RK's path. The off current is 0.83 to 10.9 nA at
+       the four corners and 1.07 nA at ff, 3.6 V, -40 C with low
+       passives.
+     - off_current at every corner; the off bench at every crossing
+       (crossing record)
+   * - P2
+     - wrong figure
+     - ena low, then wake-up at ss_cold. Only the native sinks at zero
+       gate voltage would discharge the nodes, over 6 to 20 ms, so a
+       bench that wakes after a short sleep sees a state that a long
+       sleep never leaves.
+     - cmfb pulls both integrating nodes to avss on enb (26 pF from
+       1.7 V to 10 mV in 0.82 us at ss_cold), and the wake bench starts
+       from the operating point with ena low.
+     - wake_up and wake_toggle at every corner; the wake bench at every
+       crossing
+   * - P3
+     - fails a mode change
+     - ena low with the SAR clock running. Gating a later stage of the
+       clock driver leaves hold toggling, so the PMOS halves of the
+       sampling switches keep closing onto the SAR capacitors.
+     - ena is the second input of the clock driver's first gate, a NAND
+       with sample. The clock driver of the step before, with ena low,
+       draws 230 nA and moves the held voltage by 1.46 LSB at tt (bench
+       off, schematic), which the off-current row alone would pass.
+     - off_hold_drift (at most 0.5 LSB, 0.045 to 0.058 LSB at the four
+       corners)
+   * - P4
+     - weakens margin
+     - A switch at the avdd end of the 5/11 divider lowers vcm by 0.6 mV
+       per kOhm, and each millivolt of vcm costs about 0.27 uA of the
+       350 uA supply row.
+     - The divider is opened at its avss end, which raises vcm by 0.5 to
+       0.9 mV (refloop bench, schematic). The supply current at tt is
+       345.7 uA against 346.3 uA before power-down was added.
+     - supply_current; vcm in the crossing record
+   * - P5
+     - blocks the fault check
+     - A pull-up of one input-device gate left out draws current with
+       the inputs at avss or at the old vcm but not at avdd, and in
+       gm_cell the slip changes the layout too.
+     - The off bench holds all three input levels. The planted patch
+       leaves the pull-up of gn out of gm_cell's netlist and layout
+       script alike, so LVS still matches. In the filter both gm_cell
+       instances take their inputs from the nodes, which the pull-downs
+       hold at avss, so the fault draws current at every input level:
+       18.5 to 43.8 uA at the four corners in the sign-off's faults run.
+     - fault gm_cell_gate_pullup (spec:off_current), caught in sign-off
+
+11 Review of the third step
+===========================
+
+The landed third step was read as a design review before power-down was
+added. The two cases and what now covers them are listed in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+   * - W1
+     - blocks the release
+     - bias_startup misses on the 1 ms ramp after four attempts whose
+       records stood only as prose in the list of design failures.
+     - The locked limits carry the row as out of reach, naming four
+       records under doc/attempts, each the startup bench's output at
+       tt, ss_cold and ff_hot from a run of that attempt's netlist:
+       commits ef412b6 (5/14) and a2265c8 (0.354), a patch on commit
+       b8b14b6 (threshold-tracking divider), and commit b8b14b6 itself
+       (the attenuator copy). ``make attempts`` remakes them.
+     - ``signoff run --release``; bias_startup, pending
+   * - W2
+     - wrong figure
+     - A large move of an integrating node, such as the 1.5 V of a
+       wake-up, lifts the floating bottom plates of the banks' off
+       increments, which return over about 1 ms at 85 C.
+     - The tail held the toggle run's samples 1.8 LSB off at ff_hot for
+       the whole record. Each increment now has a PMOS keeper that ties
+       its bottom plate to its top plate while it is off (list of design
+       failures, entry 19). THD at ff_hot is -68.0 dBc against -62.5
+       dBc before, and tt, ss_cold and ff_high_rc moved by 0.3 dB or
+       less.
+     - wake_toggle at ff_hot and ff_hot at 3.0 V, 85 C; thd

@@ -7,7 +7,8 @@ schematic, in ``signoff sim`` runs of the named bench and corner made while
 designing. The final figures of entries 2 and 5 at tt, ss_cold and ff_hot
 are those of the CI run of 2026-12-24 (``.ci/run``), as is the resized
 cell of entry 1. Entries 7 to 13 come from runs made while designing the
-second step, on the schematic unless they name the extracted core.
+second step, on the schematic unless they name the extracted core, and
+entries 19 to 22 from runs made while adding power-down.
 
 1 Noise figure read as 13.7 mVrms
 =================================
@@ -264,3 +265,58 @@ tone. The amplitude sweep keeps the thd bench's start, so that it stays
 comparable with the THD row, and the THD row at ff_hot (-62.5 dBc) is
 therefore conservative. Records that start 1 ms in give -68.7 to
 -68.9 dBc on the model at 50 kHz.
+
+19 Floating bottom plates after a wake-up
+=========================================
+
+The first wake-up runs met the common-mode and bias conditions within
+8 us at every corner, but the toggle run at ff_hot (ena low for 12 us
+under a 0.8 Vppd, 50 kHz tone) never came back: the held samples stayed
+about 1.4 mV (1.8 LSB) from those of a run with ena high throughout for
+the whole 40 us record, and the same held at ff, 3.0 V, 85 C (wake
+bench, schematic). The off increments of each bank (codes 4 to 7 at
+011) had floating bottom plates. In steady operation the leakage of the
+off switch holds them near avss, but the 1.5 V move of the node at
+wake-up lifts them with it, and at 85 C they leak back over about 1 ms,
+during which the plates' junctions and so the cut-off differ from steady
+operation. Each increment now has a minimum PMOS keeper that ties its
+bottom plate to its top plate while its switch is off, with its n-well on
+the top plate, so an off plate holds no charge and sits at the same level
+before and after any move of the node. The toggle figure at ff_hot is
+now 8.4 us, with 0.17 mV left after 30 us. The keepers also remove the
+slow transient after the tone's onset of entry 18: THD at ff_hot on the
+schematic went from -62.3 to -68.8 dBc, while tt and ss_cold moved by
+0.1 dB or less.
+
+20 Settled output judged from its last sample
+=============================================
+
+The first version of the wake bench took the held output as settled
+when the last sample of the record was within 1 LSB. A held output that
+swung periodically around its settled value passed on a lucky last
+sample, and gave 36.4 us at ff_hot and 37.4 us at ff, 3.0 V, 85 C for
+waveforms that had not settled (wake bench, schematic). The bench now
+counts the output as settled from the sampling edge after its last
+sample outside the band, and any sample outside the band in the last
+20 us of a record gives the record length, so the same waveforms read
+40 us.
+
+21 Source-bias switch moved vbp
+===============================
+
+The switch in series with RK of cm_ref, first drawn at w=2 l=0.5 like the
+attenuator switches, moved vbp by +3.2 mV at tt (refloop bench,
+schematic), because RK carries the whole source-bias current. It is now
+w=8, and vbp moves by 1.9 mV at tt and 0.6 to 2.3 mV at the other
+corners, with vcm 0.5 to 0.9 mV higher through the divider switch at the
+avss end.
+
+22 Short gates too close to their stubs
+=======================================
+
+The l=0.5 enable devices in gm_cell and cmfb could not be drawn like the
+long devices of the cells, with drain, source and gate stubs leaving on
+the same side, because a 0.5 um gate puts its gate contact too close to
+the source and drain stubs. Every l=0.5 device is now drawn with its drain and
+source stubs on one side and its gate alone on the other, which put the
+drain stub of XMPo in cmfb on a vcmfb track above its row.

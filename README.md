@@ -40,6 +40,7 @@ The pins of the top cell clarion_biquad are listed in the next table.
 | vcm | output | 1.35 to 1.65 V | common-mode reference for the driver, gate loads only |
 | trim0, trim1, trim2 | input | avdd logic | capacitor code, 011 nominal |
 | sample | input | avdd logic | 1 MS/s track clock, high = track |
+| ena | input | avdd logic | enable, high = on, low = power-down |
 | outp, outn | output | | to the SAR sampling capacitors, 2 pF per side |
 
 Each integrating node has a geometric capacitor bank of 8.27 pF times 1.18
@@ -54,9 +55,10 @@ The datasheet (doc/datasheet.rst) is the user's document, with the
 electrical characteristics over the corners, the trim table, the main
 curves and every unmet figure. The figures below come from `signoff run
 signoff/clarion_biquad.toml` on the final tree of 2026-12-25, outside CI
-on 5 cores (about 10 minutes), which ended SIGNOFF OPEN with the planted
-faults caught. The CI run on a clean clone with an empty HOME (`.ci/run`,
-7 min 44 s in all on 8 cores) gave the same figures. gm_cell and cmfb are simulated from their extracted
+on 8 cores (12 min 51 s), which ended SIGNOFF OPEN with bias_startup, out
+of reach, as its only open row and the three planted faults caught. The
+CI run on a clean clone with an empty HOME (`.ci/run`) gave the same
+figures. gm_cell and cmfb are simulated from their extracted
 layouts (capacitance only), and the other cells from their schematics
 with junction areas and estimated wire loads, so every row below comes
 from the extracted core except model_thd_error and model_gm_cell, which
@@ -74,29 +76,33 @@ specification and the project's own rows are listed in the next table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_high_rc | Status |
 |---|---|---|---|---|---|---|
-| thd (dBc) | at most -40 | -65.2 | -60.5 | -62.5 | -62.6 | met |
-| thd_mismatch (dBc) | at most -40 | -65.8 to -63.8, 10 samples | | | | met |
+| thd (dBc) | at most -40 | -65.0 | -60.5 | -68.0 | -62.7 | met |
+| thd_mismatch (dBc) | at most -40 | -65.8 to -64.3, 10 samples | | | | met |
 | deviation (%) | at most 2.0 | 0.19 | 0.33 | 0.12 | 0.20 | met |
-| f3db_untrimmed (kHz) | 140 to 280 | 198.5 | 180.5 | 222.6 | 276.5 | met |
-| f3db_trimmed (kHz) | 180 to 220 | 198.5 | 214.9 | 187.3 | 195.5 | met |
-| noise (uVrms) | at most 150 | 104.1 | 88.9 | 116.1 | 66.2 | met |
-| cm_pm_int1 (deg) | at least 55 | 70.0 | 69.3 | 70.1 | 64.3 | met |
-| cm_pm_int2 (deg) | at least 55 | 71.5 | 70.7 | 71.8 | 65.2 | met |
-| supply_current (uA) | at most 350 | 346.3 | | | | met |
-| model_thd_error (dB) | at most 3 | 0.34 | 0.63 | 1.05 | 2.21 | met (locked at tt, a project row at the others) |
+| f3db_untrimmed (kHz) | 140 to 280 | 198.1 | 180.1 | 222.1 | 276.0 | met |
+| f3db_trimmed (kHz) | 180 to 220 | 198.1 | 214.4 | 187.0 | 195.2 | met |
+| noise (uVrms) | at most 150 | 104.1 | 88.8 | 116.1 | 66.2 | met |
+| cm_pm_int1 (deg) | at least 55 | 69.8 | 69.1 | 69.9 | 64.1 | met |
+| cm_pm_int2 (deg) | at least 55 | 71.4 | 70.6 | 71.7 | 65.0 | met |
+| supply_current (uA) | at most 350 | 345.7 | | | | met |
+| model_thd_error (dB) | at most 3 | 0.47 | 0.62 | 0.65 | 2.18 | met (locked at tt, a project row at the others) |
 | buffer_rout (kOhm) | at most 27 | 7.19 | 8.48 | 5.96 | 8.78 | met |
 | passband_gain (dB) | -1.0 to 1.0 | 0.01 | -0.16 | 0.01 | 0.06 | met |
-| alias_rejection (dB) | at least 20 | 25.7 | | | | met |
-| cm_loopgain_int1 (V/V) | at least 5 | 7831 | 14000 | 4370 | 8945 | met |
+| alias_rejection (dB) | at least 20 | 25.8 | | | | met |
+| cm_loopgain_int1 (V/V) | at least 5 | 7832 | 14000 | 4371 | 8958 | met |
 | cm_loopgain_int2 (V/V) | at least 5 | 5.7e5 | 3.4e5 | 2.8e5 | 8.1e5 | met |
 | ref_loop_pm (deg) | at least 45 | 89.5 | 89.5 | 89.4 | 89.6 | met |
-| bias_startup (us) | at most 20 | 32.5 | 43.0 | 30.2 | 31.8 | missed, pending |
-| thd_stretch (dBc) | at most -50 | -65.2 | | | | met (stretch) |
-| offset_sigma (mV) | at most 5 | 6.92, sigma of 30 samples | | | | missed (stretch) |
-| startup_inputs_high (us) | at most 20 | 1.63 | 1.72 | 1.51 | 6.04 | met |
-| startup_full_scale (us) | at most 20 | 0.80 | 3.47 | 0.64 | 3.37 | met |
-| sat_margin (V) | at least 0.1 | 0.489 | 0.473 | 0.471 | 0.124 | met |
-| model_gm_cell (uS) | 9.9 to 31.4 | 16.23 | 16.81 | 16.16 | 25.09 | met |
+| bias_startup (us) | at most 20 | 32.5 | 42.6 | 30.2 | 31.8 | missed, out of reach after four recorded attempts |
+| thd_stretch (dBc) | at most -50 | -65.0 | | | | met (stretch) |
+| offset_sigma (mV) | at most 5 | 6.49, sigma of 30 samples | | | | missed (stretch) |
+| startup_inputs_high (us) | at most 20 | 1.63 | 1.72 | 1.51 | 6.05 | met |
+| startup_full_scale (us) | at most 20 | 0.80 | 3.48 | 0.64 | 3.37 | met |
+| sat_margin (V) | at least 0.1 | 0.489 | 0.472 | 0.468 | 0.126 | met |
+| model_gm_cell (uS) | 9.9 to 31.4 | 16.22 | 16.80 | 16.16 | 25.08 | met |
+| off_current (nA) | at most 1000 | 1.18 | 0.83 | 10.9 | 1.07 | met |
+| off_hold_drift (LSB) | at most 0.5 | 0.051 | 0.045 | 0.058 | 0.046 | met |
+| wake_up (us) | at most 20 | 10.4 | 13.4 | 7.4 | 12.4 | met (goal 10 us) |
+| wake_toggle (us) | at most 20 | 10.4 | 12.4 | 8.4 | 11.4 | met |
 | SNDR at 0.8 Vppd, estimate (dB) | | 63.1 | 60.1 | 60.7 | 63.6 | no row; model distortion with .noise to 100 MHz, `make sweeps` |
 
 The project's rows at the crossings of the supply and temperature ranges
@@ -105,15 +111,20 @@ transistors, with the passives of ss_cold and ff_hot.
 
 | Row | Limit | ss, 3.0 V, 85 C | ff, 3.0 V, 85 C | ff, 3.6 V, -40 C | Status |
 |---|---|---|---|---|---|
-| noise_hot_low (uVrms) | at most 150 | 141.9 | 145.8 | | met |
-| f3db_trimmed_hot_low (kHz) | 180 to 220 | 200.5 | 199.1 | | met |
-| sat_margin_hot_low (V) | at least 0.1 | 0.326 | 0.250 | | met |
-| startup_quick_hot_low (us) | at most 20 | 2.12 | 1.38 | | met |
-| f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 208.6 | met |
-| sat_margin_cold_high (V) | at least 0.1 | | | 0.438 | met |
+| noise_hot_low (uVrms) | at most 150 | 141.8 | 145.8 | | met |
+| f3db_trimmed_hot_low (kHz) | 180 to 220 | 200.0 | 198.6 | | met |
+| sat_margin_hot_low (V) | at least 0.1 | 0.322 | 0.250 | | met |
+| startup_quick_hot_low (us) | at most 20 | 2.14 | 1.34 | | met |
+| f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 208.2 | met |
+| sat_margin_cold_high (V) | at least 0.1 | | | 0.439 | met |
 | deviation_cold_high (%) | at most 2.0 | | | 0.17 | met |
 | thd_cold_high (dBc) | at most -40 | | | -66.5 | met |
 | startup_quick_cold_high (us) | at most 20 | | | 1.54 | met |
+
+The off-current and wake-up benches also ran at all eight crossings in
+`make crossings` (crossing record): the off current is 0.88 to 9.23 nA
+and the wake-up 7.4 to 12.4 us there, with every input level and the
+toggle run inside their rows' limits.
 
 The cell benches give the figures that no row judges, listed in the next
 table. They come from `signoff sim` runs of the cell, cell_margin and
@@ -121,13 +132,13 @@ refloop benches on the same tree, with gm_cell extracted.
 
 | Figure | tt | ss_cold | ff_hot | ff_high_rc |
 |---|---|---|---|---|
-| Gm (uS) | 16.23 | 16.81 | 16.16 | 25.09 |
-| excess noise factor F | 4.14 | 3.77 | 4.55 | 2.82 |
+| Gm (uS) | 16.22 | 16.80 | 16.16 | 25.08 |
+| excess noise factor F | 4.14 | 3.77 | 4.56 | 2.82 |
 | 1/f corner (kHz) | 2.54 | 2.58 | 2.59 | 5.12 |
-| mirror pole (MHz) | 5.40 | 5.22 | 5.70 | 6.78 |
-| vcm (V) | 1.496 | 1.360 | 1.631 | 1.634 |
-| current, both halves (uA) | 59.9 | 46.8 | 73.6 | 99.5 |
-| least cell margin at the swing extremes (V) | 0.416 | 0.372 | 0.481 | -0.063 |
+| mirror pole (MHz) | 5.38 | 5.21 | 5.68 | 6.77 |
+| vcm (V) | 1.496 | 1.361 | 1.632 | 1.635 |
+| current, both halves (uA) | 59.8 | 46.7 | 73.4 | 99.3 |
+| least cell margin at the swing extremes (V) | 0.417 | 0.373 | 0.482 | -0.061 |
 
 The cell margin pairs the extreme input with the extreme output in all
 four ways, which the integrators never do, since the node lags the cell
@@ -143,8 +154,11 @@ gm_cell and cmfb are drawn by `layout/draw.tcl` with Magic's device
 generators. Both pass DRC in the kit's KLayout deck and in Magic's full
 rules and match their schematics in LVS, in `signoff run` of
 signoff/gm_cell.toml and signoff/cmfb.toml. gm_cell is 102.6 um by
-205.3 um (bounding box of build/layout/gm_cell.gds), with the input pair in a two-by-two common-centroid array with
-dummies, the mirror diodes and sinks interdigitated, and a guard ring.
+210.1 um and cmfb 89.1 um by 120.3 um (bounding boxes of the GDS files in
+build/layout), with the input pair in a two-by-two common-centroid array
+with dummies, the mirror diodes and sinks interdigitated, and a guard
+ring. Their enable devices sit at the ends of existing rows, so the
+array, the dummies and the ring are those of the step before.
 
 ![gm_cell layout](doc/gm_cell_layout.png)
 
@@ -156,9 +170,16 @@ crossing record, the review cases in the design review and the failures
 met in the list of design failures, all under doc/. Every open item, with its measured
 figure and its reason, is listed in `signoff/pending`, which CI prints.
 The main ones are the start-up row, which the 1 ms supply ramp misses
-because the reference current follows avdd by design, and ss transistors
-with low passives at 3.0 V and 85 C, where the noise is above 150 uVrms.
-The behavioural model is described in the datasheet, section 8.
+because the reference current follows avdd by design and which the
+locked limits carry as out of reach after four recorded attempts
+(doc/attempts, remade by `make attempts`), and ss transistors with low
+passives at 3.0 V and 85 C, where the noise is above 150 uVrms.
+
+With ena low the filter draws 0.83 to 10.9 nA at the corners and keeps
+the charge on the SAR capacitors within 0.06 LSB, and it wakes up in
+7.4 to 13.4 us (datasheet, section 8). `signoff run --release` reports
+bias_startup as unmet and out of reach.
+The behavioural model is described in the datasheet, section 9.
 
 ## 3 Set-up
 
@@ -185,10 +206,12 @@ compiles the Verilog-A modules of the behavioural model into
 build/model. `make BENCH CORNER=ss_cold` runs one testbench at one
 corner, `make model_bench CORNER=ff_hot` the model bench, `make tables`
 regenerates the gm/ID tables, `make signoff` runs the whole sign-off, and
-`make -j 2 crossings` runs each block's shortest bench and the model
-bench at every crossing (about 12 minutes, not part of CI). `make curves`
-and `make sweeps` regenerate the datasheet's curves and tables from the
-transistors and from the model (not part of CI).
+`make -j 8 crossings` runs each block's shortest bench and the model
+bench at every crossing (about 10 minutes on 8 cores, not part of CI).
+`make curves` and `make sweeps` regenerate the datasheet's curves and
+tables from the transistors and from the model, and `make attempts`
+remakes the start-up records of the reference attempts from their
+commits (none of the three is part of CI).
 
 ## 4 Contents
 
@@ -206,5 +229,6 @@ The design files are arranged as shown in the next table.
 | curves/ | generators of the datasheet's curves and tables from the transistors |
 | sweeps/ | the model's long sweeps (THD against amplitude and frequency, spectrum, SNDR) |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| doc/ | datasheet, design note, crossing runs, design review, design failures, generated tables and pictures |
+| doc/ | datasheet, design note, crossing runs, design review, design failures, generated tables and pictures; doc/attempts holds the start-up records of the reference attempts |
+| tools/ | the gm/ID table generator and the generator of the attempt records |
 | tests/ | tests of the measurement code, of the model and of the kit's noise models; tests/faults holds the planted faults |
