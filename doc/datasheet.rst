@@ -311,8 +311,8 @@ ff_hot.
      - extracted core, sign-off (limit 20)
    * - SNDR estimate, 0.8 Vppd, 50 kHz
      - 60.1
-     - 63.1
-     - 63.6
+     - 63.0
+     - 64.1
      - dB
      - model distortion with .noise, sweeps
 
@@ -496,7 +496,7 @@ search. The sweep decks put a time point every 0.25 ns on the falling
 clock edge, because with the simulator's default steps the charge
 injection of the sampling switch is resolved only to 10 to 70 uV from
 sample to sample (section 11). Their THD at 0.8 Vppd and 50 kHz
-therefore differs by up to 0.6 dB from that of the thd bench.
+therefore differs by up to 0.9 dB from that of the thd bench (ff_hot).
 
 .. image:: sweep_thd_amplitude.png
 
@@ -505,7 +505,7 @@ does. The model and transistor points are listed in the next table, in
 dBc. At tt, ss_cold and ff_hot the transistors lie within 0.6 dB of the
 model up to 1.6 Vppd. At ff_high_rc they leave the model by more than
 3 dB from 1.2 Vppd, because the output devices there have the least
-saturation margin (0.124 V at full scale), which the model's fits with
+saturation margin (0.126 V at full scale), which the model's fits with
 held outputs cannot show. The model's curve above 1.0 Vppd at ff_high_rc
 is therefore optimistic.
 
@@ -522,67 +522,66 @@ is therefore optimistic.
      - ff_high_rc, model
      - ff_high_rc, transistors
    * - 0.4
-     - -77.7
      - -77.5
+     - -77.4
      - -72.9
      -
-     - -78.4
+     - -81.0
      -
-     - -77.6
+     - -77.7
      -
    * - 0.8
-     - -65.5
      - -65.3
+     - -65.2
      - -60.9
      - -60.3
-     - -62.4
-     - -62.4
-     - -64.7
+     - -68.9
+     - -68.9
+     - -64.8
      - -62.6
    * - 1.0
-     - -61.6
+     - -61.4
      -
      - -57.0
      -
-     - -57.5
+     - -65.0
      -
      - -60.2
-     - -57.2
+     - -57.3
    * - 1.2
-     - -57.8
-     - -57.7
+     - -58.2
+     - -58.0
      - -53.8
      -
-     - -54.7
+     - -61.8
      -
-     - -56.3
-     - -46.9
+     - -56.2
+     - -47.1
    * - 1.6
-     - -51.0
-     - -51.1
+     - -53.1
+     - -53.0
      - -48.7
      - -48.7
-     - -52.3
-     - -52.3
-     - -49.8
+     - -56.8
+     - -56.8
+     - -49.4
      - -28.9
 
 .. image:: sweep_thd_frequency.png
 
 Against frequency, THD is highest between 50 and 70 kHz, from -60.3 dBc
-(ss_cold) to -69.2 dBc (ff_hot), and falls steeply above 100 kHz, where
+(ss_cold) to -69.3 dBc (ff_hot), and falls steeply above 100 kHz, where
 the third harmonic lies beyond the cut-off. These records start 1 ms
-after the tone, because a slow transient follows the tone's onset at
-ff_hot (section 11).
+after the tone. They did so because a slow transient followed the tone's
+onset at 85 C until the banks' keepers of section 8.4 removed it.
 
 A coherent record of 16384 held samples (819 cycles, 49.99 kHz, 0.8
 Vppd) was run on the model at each corner (bench spectrum of ``make
 sweeps``, doc/sweep_spectrum.csv). Its figures are listed in the next
 table, in dBc. The third harmonic sets THD at every corner, the fifth
-lies near -100 dBc and the even harmonics below -144 dBc. The bins next
-to the tone show skirts near -97 to -100 dBc at tt and ff_hot from a slow
-drift within the record, 30 dB below the third harmonic, whose cause was
-not traced. One corner takes 365 to 414 s of CPU.
+lies between -99 and -129 dBc and the even harmonics below -149 dBc. The
+floor lies below -140 dBc at every corner. One corner took 1006 to 1064 s
+of CPU in this run, which shared the cores with three other sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -593,25 +592,25 @@ not traced. One corner takes 365 to 414 s of CPU.
      - HD3
      - HD5
    * - tt
-     - -65.4
-     - -181.1
-     - -65.4
-     - -103.1
+     - -65.3
+     - -153.1
+     - -65.3
+     - -111.3
    * - ss_cold
      - -60.9
-     - -195.1
+     - -177.6
      - -60.9
-     - -106.0
+     - -106.6
    * - ff_hot
      - -68.9
-     - -145.6
+     - -200.0
      - -68.9
-     - -104.0
+     - -128.9
    * - ff_high_rc
-     - -64.7
-     - -176.1
-     - -64.7
-     - -98.0
+     - -64.8
+     - -178.9
+     - -64.8
+     - -98.6
 
 .. image:: sweep_spectrum.png
 
@@ -759,7 +758,7 @@ optimistic, as section 7.2 explains.
      - Peak SNDR (dB)
      - At (Vppd)
    * - tt
-     - 63.1
+     - 63.0
      - 63.4
      - 0.6
    * - ss_cold
@@ -767,9 +766,9 @@ optimistic, as section 7.2 explains.
      - 62.7
      - 0.6
    * - ff_hot
-     - 60.7
-     - 62.3
-     - 0.6
+     - 64.1
+     - 64.1
+     - 0.8
    * - ff_high_rc
      - 63.6
      - 65.7
@@ -1236,11 +1235,12 @@ the least room, comes from the interplay of output swing and
 transconductance that the separable fits with held outputs cannot show.
 
 In the sweeps' own run at tt, one THD point at 0.8 Vppd and 50 kHz took
-2.9 s of CPU on the model against 50.8 s on the transistors, 17.5 times
-less, and the block sweeps for the fit 1.6 s once per corner (bench
+12.9 s of CPU on the model against 104.0 s on the transistors, 8.0 times
+less, and the block sweeps for the fit 3.0 s once per corner (bench
 amplitude of ``make sweeps``, doc/sweep_speed.csv). The times vary with
-the load on the machine. An earlier run of the same decks gave 13.6
-times.
+the load on the machine: that run shared the cores with three other
+sweeps, and the runs of the step before, on a lighter load, gave 17.5
+and 13.6 times.
 
 A row of the project's on the fitted Gm of gm_cell (9.9 to 31.4 uS, the
 range that the trim covers) catches a slip in a fitted cell that moves
@@ -1347,12 +1347,13 @@ pending list, which CI prints.
      - The cmfb makes up the current; the margins, loops and start-up
        hold there.
    * - Time step of the thd bench
-     - up to 1 dB on the model error
+     - up to 0.6 dB on the model error
      - With the simulator's default steps the sampling switch's charge
        injection is resolved to 10 to 70 uV from sample to sample at
-       ff_hot. A time point every 0.25 ns on the falling edge takes the
-       model error there from 1.05 to 0.07 dB. The sweeps use it; the
-       thd bench and the model bench do not yet.
+       ff_hot. With a time point every 0.25 ns on the falling edge the
+       amplitude sweep puts the model within 0.01 dB of the transistors
+       at ff_hot, 0.8 Vppd, against 0.65 dB in the model bench. The
+       sweeps use it; the thd bench and the model bench do not yet.
    * - Wake-up goal (10 us; the rows hold 20 us)
      - 10.4, 13.4 and 12.4 us at tt, ss_cold and ff_high_rc
      - The nodes wait near avss while vcmfb slews down from avdd. The

@@ -103,7 +103,7 @@ specification and the project's own rows are listed in the next table.
 | off_hold_drift (LSB) | at most 0.5 | 0.051 | 0.045 | 0.058 | 0.046 | met |
 | wake_up (us) | at most 20 | 10.4 | 13.4 | 7.4 | 12.4 | met (goal 10 us) |
 | wake_toggle (us) | at most 20 | 10.4 | 12.4 | 8.4 | 11.4 | met |
-| SNDR at 0.8 Vppd, estimate (dB) | | 63.1 | 60.1 | 60.7 | 63.6 | no row; model distortion with .noise to 100 MHz, `make sweeps` |
+| SNDR at 0.8 Vppd, estimate (dB) | | 63.0 | 60.1 | 64.1 | 63.6 | no row; model distortion with .noise to 100 MHz, `make sweeps` |
 
 The project's rows at the crossings of the supply and temperature ranges
 are listed in the next table, from the same run. ss and ff name the
