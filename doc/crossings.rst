@@ -21,9 +21,12 @@ The figures below come from that run on the final tree of 2026-12-25,
 with gm_cell and cmfb extracted from their layouts and every other cell
 from its schematic: 128 runs of 16 benches at 8 crossings, 4733 s of CPU
 time on 8 cores, no run failed to give its figures. The off and wake
-benches of power-down joined the run in this step, and every figure
-below comes from the tree with the enables and the banks' bottom-plate
-keepers in. ss and ff name the transistors;
+benches of power-down joined the run in this step, and the figures of
+sections 2, 3 and 8 come from the tree with the enables and the banks'
+bottom-plate keepers in. Sections 4 to 7 come from runs of ``make
+curves`` on the tree before them, which was not run again. The keepers
+lower THD at 85 C (-56.2 to -65.4 dBc at ff, 3.0 V, 85 C in section 2),
+so the THD figures of section 6 at 85 C are those of the earlier tree. ss and ff name the transistors;
 their passives are those of ss_cold (high) and ff_hot (low) except in
 the two passives crossings.
 
