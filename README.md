@@ -177,8 +177,9 @@ passives at 3.0 V and 85 C, where the noise is above 150 uVrms.
 
 With ena low the filter draws 0.83 to 10.9 nA at the corners and keeps
 the charge on the SAR capacitors within 0.06 LSB, and it wakes up in
-7.4 to 13.4 us (datasheet, section 8). `signoff run --release` reports
-bias_startup as unmet and out of reach.
+7.4 to 13.4 us (datasheet, section 8). `signoff run --release` (9 min
+33 s on 8 cores outside CI) reports bias_startup as unmet and recorded as
+out of reach, holds nothing else open, and ends SIGNOFF OPEN.
 The behavioural model is described in the datasheet, section 9.
 
 ## 3 Set-up
