@@ -57,8 +57,9 @@ curves and every unmet figure. The figures below come from `signoff run
 signoff/clarion_biquad.toml` on the final tree of 2026-12-25, outside CI
 on 8 cores (12 min 51 s), which ended SIGNOFF OPEN with bias_startup, out
 of reach, as its only open row and the three planted faults caught. The
-CI run on a clean clone with an empty HOME (`.ci/run`) gave the same
-figures. gm_cell and cmfb are simulated from their extracted
+CI run on a clean clone with an empty HOME (`.ci/run`, 10 min 59 s in all
+on 8 cores) gave the same figures, and gm_cell and cmfb ended SIGNOFF
+PASS there with the layout fault caught. gm_cell and cmfb are simulated from their extracted
 layouts (capacitance only), and the other cells from their schematics
 with junction areas and estimated wire loads, so every row below comes
 from the extracted core except model_thd_error and model_gm_cell, which
