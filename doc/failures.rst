@@ -137,7 +137,7 @@ which the 350 uA supply row does not allow. The case is listed as
 unmet.
 
 10 Common-mode limit cycle at ff, 3.6 V, -40 C with high passives
-===============================================================
+=================================================================
 
 A fresh review of the changed plan found that, with the bias unit at
 2.8 uA (cold, high resistors), both node common modes oscillated by 0.8 to 1.2 V with a
@@ -153,7 +153,7 @@ bench now also runs the fast ramp at code 000, where the review saw the
 oscillation first.
 
 11 Fault not caught through a dead loop
-======================================
+=======================================
 
 With the cmfb sense and reference inputs exchanged, node 1 latches and
 the cmloop bench reads a loop gain near 1e-11 with no defined phase.
