@@ -992,8 +992,8 @@ table, from the sign-off (corners) and ``make crossings`` (crossings).
      - 2.27
      - 0.056
 
-The per-block split at ff_hot (inputs at avss, schematic, avdd of each
-block measured apart) is 6.7 nA in the four capacitor banks (decoders,
+The per-block split at ff_hot (bench off with the avdd of each block
+measured apart, inputs at avss, schematic) is 6.7 nA in the four capacitor banks (decoders,
 bottom-plate switches and keepers), 2.4 nA in the four
 transconductors, 0.9 nA in cm_ref, 0.7 nA in out_buffer (0.3 nA of it the
 clock's charge into the stopped NAND) and 0.3 nA in bias_core. The
