@@ -6,7 +6,8 @@ comma   := ,
 CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := thd linearity ac trim noise cmloop refloop startup supply margin buffer system offset cell cell_margin off wake
-LAYOUTS := build/layout/gm_cell.gds build/layout/cmfb.gds
+DRAWN   := gm_cell gm_in gm_damp cmfb cm_ref bias_core out_switch out_buffer trim_array trim_cap
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MODULES := gm_fit follower_fit vcm_fit thermometer
 OSDI    := $(MODULES:%=build/model/%.osdi)
 
@@ -46,13 +47,13 @@ build/model/%.osdi: model/%.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# gm_cell and cmfb layouts into build/layout, and their pictures in doc
+# drawn leaf layouts into build/layout, and their pictures in doc
 $(LAYOUTS) &: layout/draw.tcl
 	$(MAKE) layout
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl </dev/null
-	for cell in gm_cell cmfb; do \
+	for cell in $(DRAWN); do \
 	  $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
@@ -108,8 +109,8 @@ $(CROSS_RUNS): build/crossings/%.txt: $(LAYOUTS) $(OSDI)
 	rc=$$?; \
 	first=$$(head -n 1 $$log); \
 	cpu=$$(awk 'NF == 2 && $$1 ~ /^[0-9.]+$$/ { printf "%.1f", $$1 + $$2 }' build/crossings/$*.cpu); \
-	missed=$$(sed -n 's/^row \([^,]*\), missed on .*/\1/p' $$log | paste -sd, -); \
-	other=$$(sed -n '2,$$p' $$log | grep -Ev -e '^row [^,]*, (met|missed) on ' -e '^Not a sign-off\.'); \
+	missed=$$(sed -En 's/^row ([^,]*), missed( on [^:]*)?: .*/\1/p' $$log | paste -sd, -); \
+	other=$$(sed -n '2,$$p' $$log | grep -Ev -e '^row [^,]*, (met|missed)( on [^:]*)?: ' -e '^Not a sign-off\.'); \
 	status=FAILED; \
 	if echo "$$first" | grep -Eq "^$$bench [^:]*: $(CROSS_LINE)(, $(CROSS_LINE))*( and [0-9]+ more)?$$" && [ -z "$$other" ]; then \
 	  if [ $$rc -eq 0 ] && [ -z "$$missed" ]; then status=ok; fi; \
@@ -144,6 +145,7 @@ curves_noise: $(LAYOUTS)
 	$(call CURVE_SIM,$(CURVES_NOISE) noise_devices noise_sampled --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ff_high_rc --out $(CURVES_B)/noise_corners)
 	$(call CURVE_SIM,$(CURVES_NOISE) noise_devices noise_sampled --corner ss_low_rc --at vdd=3.0 --at temp=85 --out $(CURVES_B)/noise_ss_low_rc)
 	$(call CURVE_SIM,$(CURVES_NOISE) startup --corner tt --out $(CURVES_B)/startup_tt)
+	$(call CURVE_SIM,$(CURVES_NOISE) wake --corner tt --out $(CURVES_B)/wake_tt)
 	signoff sim $(CURVES_NOISE) offset --corner tt -j 2 --out $(CURVES_B)/offset_tt || [ $$? -eq 1 ]
 	$(call CURVE_SIM,$(CURVES_NOISE) supply --corner tt$(comma)ss_cold$(comma)ff_hot$(comma)ff_high_rc --out $(CURVES_B)/supply_corners)
 	$(foreach crossing,$(CROSSINGS),( $(call CURVE_SIM,$(CURVES_NOISE) supply $(cross_$(crossing)) --out $(CURVES_B)/supply_$(crossing)) ) &&) true
@@ -151,6 +153,7 @@ curves_noise: $(LAYOUTS)
 	$(PYTHON) -m curves.noise_density $(foreach corner,tt ss_cold ff_hot ff_high_rc,$(CURVES_B)/noise_corners:$(corner))
 	$(PYTHON) -m curves.noise_sampled $(foreach corner,tt ss_cold ff_hot ff_high_rc,$(CURVES_B)/noise_corners:$(corner)) $(CURVES_B)/noise_ss_low_rc
 	$(PYTHON) -m curves.startup_plot $(CURVES_B)/startup_tt:tt
+	$(PYTHON) -m curves.wake_plot $(CURVES_B)/wake_tt:tt
 	$(PYTHON) -m curves.offset_spread $(CURVES_B)/offset_tt
 	$(PYTHON) -m curves.supply_table $(foreach corner,tt ss_cold ff_hot ff_high_rc,$(CURVES_B)/supply_corners:$(corner)) $(CROSSINGS:%=$(CURVES_B)/supply_%)
 	$(PYTHON_EXE) -m curves.area_table

@@ -2,6 +2,10 @@
 * buffer.sp  out_buffer output resistance and follower gain
 * ---------------------------------------------------------------------
 
+* bias cells, in case the configuration lists out_buffer alone
+.include ../cells/bias_core.spice
+.include ../cells/cm_ref.spice
+
 * ---------------------------------------------------------------------
 * supplies and bias
 * ---------------------------------------------------------------------

@@ -6,6 +6,8 @@
 * source is the loop gain, and the source carries no DC, so the loop
 * keeps its operating point.
 
+.include ../cells/cm_ref.spice
+
 Vdd avdd 0 {vdd}
 
 * vbp drives the output sources of eight half circuits and vcm the

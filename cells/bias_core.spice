@@ -38,9 +38,4 @@ XMEk  kick enb  avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as
 XIEp enb ena avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.3 pF of gates on enb, edges near 10 ns
 XIEn enb ena avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimates
-Cwvbn vbn  avss 20f
-Cwvp  vp   avss 15f
-Cwnsr nsrc avss 5f
-
 .ends

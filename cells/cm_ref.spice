@@ -85,13 +85,4 @@ XEvg vg  ena avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.
 XEbp vbp ena avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ source bias off, minimum size
 XEcm vcm enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ vcm to avss, minimum size
 
-* ---------------------------------------------------------------------
-* wire load estimates
-* ---------------------------------------------------------------------
-Cwgr gr  avss 10f
-Cwdr dr  avss 15f
-Cwdq dq  avss 10f
-Cwvg vg  avss 10f
-Cwbp vbp avss 20f
-
 .ends

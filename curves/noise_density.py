@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, check_scale, read_wrdata, run
-from curves.bench_runs import CORE, banner, save_figure, select
+from curves.bench_runs import banner, cores, save_figure, select
 
 BENCH = "noise_devices"
 GENERATOR = "curves.noise_density"
@@ -88,7 +88,8 @@ def plot(loaded, path):
     axes.legend(fontsize=8)
     axes.set_title("Output noise density at the picked trim code",
                    fontsize=10)
-    save_figure(figure, path, GENERATOR, f" signoff sim {BENCH}; {CORE}",
+    cells = cores(bench_run for bench_run, _, _ in loaded)
+    save_figure(figure, path, GENERATOR, f" signoff sim {BENCH}; {cells}",
                 fontsize=5)
 
 

@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 from measure import MeasureError, run
-from curves.bench_runs import CORE, banner, percent, select, worst
+from curves.bench_runs import banner, cores, percent, select, worst
 from curves.noise_devices import Breakdown
 
 BENCH = "noise_sampled"
@@ -61,7 +61,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     loaded = [load(spec) for spec in args.runs]
-    head = banner(GENERATOR) + NOTE
+    runs = [bench_run for bench_run, _, _ in loaded]
+    head = banner(GENERATOR, cells_from=runs) + NOTE
     negative = [bench_run.corner for bench_run, _, breakdown in loaded
                 if breakdown.buffer()["sampling switch"] < 0]
     if negative:
@@ -76,7 +77,7 @@ def main(argv=None):
               "% of the wide band)")
     highest = worst(loaded, lambda item: item[1]["vn_sampled_uvrms"])
     print(f"highest sampled estimate {highest[1]['vn_sampled_uvrms']:.1f} "
-          f"uVrms at {highest[0].label}; {CORE}")
+          f"uVrms at {highest[0].label}; {cores(runs)}")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, check_scale, read_wrdata, run
-from curves.bench_runs import CORE_SHORT, read_figures, save_figure, select
+from curves.bench_runs import core, read_figures, save_figure, select
 
 BENCH = "startup"
 GENERATOR = "curves.startup_plot"
@@ -156,7 +156,8 @@ def plot(bench_run, ramps, ibias, iref, path):
         bottom.legend(fontsize=7, loc="lower right")
 
     save_figure(figure, path, GENERATOR,
-                f" {bench_run.command(folder=False)}; {CORE_SHORT}",
+                f" {bench_run.command(folder=False)}; "
+                f"{core(bench_run.folder, short=True)}",
                 fontsize=6, caption_y=0.005, bottom=0.015)
 
 

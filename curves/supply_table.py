@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from measure import MeasureError, run
-from curves.bench_runs import CORE, banner, select, worst
+from curves.bench_runs import banner, cores, select, worst
 
 BENCH = "supply"
 GENERATOR = "curves.supply_table"
@@ -86,7 +86,8 @@ def main(argv=None):
     names = [(name, kind(bench_run)) for name, bench_run, _, _ in loaded]
     if len(set(names)) != len(names):
         raise MeasureError("two runs have the same name")
-    head = banner(GENERATOR)
+    runs = [bench_run for _, bench_run, _, _ in loaded]
+    head = banner(GENERATOR, cells_from=runs)
     head += ("# average avdd current, 10 to 20 us of a transient with the "
              "clock running and no input, code 011; the row holds at tt "
              "only\n")
@@ -99,7 +100,7 @@ def main(argv=None):
     highest = worst(loaded, lambda item: item[3])
     least = worst(loaded, lambda item: item[3], largest=False)
     print(f"highest {highest[3]:.1f} uA at {highest[0]}, least "
-          f"{least[3]:.1f} uA at {least[0]}; {CORE}")
+          f"{least[3]:.1f} uA at {least[0]}; {cores(runs)}")
     for name, bench_run, _, current in loaded:
         if bench_run.corner == LIMIT_CORNER and not bench_run.at:
             print(f"{name}: {current:.1f} uA against {LIMIT_UA:.0f} uA, "

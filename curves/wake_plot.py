@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, check_scale, read_wrdata, run
-from curves.bench_runs import read_figures, save_figure, select
+from curves.bench_runs import core, read_figures, save_figure, select
 
 BENCH = "wake"
 GENERATOR = "curves.wake_plot"
-CONFIG = "signoff/clarion_biquad.toml"
+CONFIG = "curves/noise.toml"
 COLUMNS = ("ib_rel", "ir_rel", "cm1_err", "cm2_err", "v(vcm)", "held_err",
            "v(ena)", "v(read)")
 FIGURES = ("wake_us", "wake_toggle_us", "ib_final_ua", "ir_final_ua")
@@ -58,24 +58,12 @@ def held_samples(time, value, strobe):
     return time[starts], means
 
 
-def drawn_cells(bench_run):
-    """Cells that the run took from their layouts."""
-    netlists = sorted((bench_run.folder / "netlists").glob("*.spice"))
-    if not netlists:
-        raise MeasureError(f"{bench_run.folder}: no netlists folder")
-    return [path.name.split(".")[0] for path in netlists
-            if ".schematic." not in path.name]
-
-
 def source(bench_run):
     """The command that made the run, and the cells it used."""
-    drawn = drawn_cells(bench_run)
     options = "".join(f" --at {name}={value}"
                       for name, value in bench_run.settings)
     text = f"signoff sim {CONFIG} {BENCH} --corner {bench_run.corner}{options}"
-    if not drawn:
-        return f"{text} --schematic\nevery cell schematic"
-    return f"{text}\n{' and '.join(drawn)} extracted, other cells schematic"
+    return f"{text}\n{core(bench_run.folder)}"
 
 
 def load(spec):

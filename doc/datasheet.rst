@@ -21,15 +21,15 @@ and 4). A native source follower attenuates each input onto the gate of a
 PMOS whose source is at avdd, and a degenerated native mirror carries the
 PMOS drain current to the integrating node. The pair has no tail, so its
 error follows the alpha-power law of the input device. The distortion at
-full scale is -65.0 dBc at typical and -60.5 dBc at the worst corner,
+full scale is -65.0 dBc at typical and -60.3 dBc at the worst corner,
 against the -40 dBc that the SAR needs. A 3-bit geometric capacitor trim
 brings the cut-off within 10 % of 200 kHz at every corner.
 
-Every figure in this datasheet names its source: the transistors with the
-drawn gm_cell and cmfb extracted from their layouts (capacitance only)
-and every other cell from its schematic with junction areas and estimated
-wire loads ("extracted core"), or the behavioural model of section 9
-("model"). The runs are named in each section.
+Every figure in this datasheet names its source: the transistors with
+every leaf extracted from its layout (capacitance only) and estimated
+loads for the wiring between leaves, which is not drawn ("extracted
+core"), or the behavioural model of section 9 ("model"). Where a figure
+comes from a schematic, it says so. The runs are named in each section.
 
 2 Block diagram
 ===============
@@ -166,11 +166,8 @@ run signoff/clarion_biquad.toml`` on the final tree, "model bench" is
 bench model of the same configuration (``signoff sim`` at the four
 corners), and "curves" and "sweeps" are the runs of ``make curves`` and
 ``make sweeps``. Min and max are taken over the corners, typ is tt. The
-sign-off and the sweeps ran on the tree with power-down (section 8). The
-runs of ``make curves`` were made before the enable devices and the
-banks' bottom-plate keepers were added, and the sign-off shows that these
-moved the on-state figures by 0.3 dB and 0.1 uVrms or less except THD at
-ff_hot.
+sign-off, the curves and the sweeps ran on the final tree, with every
+leaf extracted (section 10).
 
 .. list-table::
    :header-rows: 1
@@ -183,15 +180,15 @@ ff_hot.
      - Unit
      - Source and run
    * - THD, 0.8 Vppd, 50 kHz, picked code, held samples
-     - -68.0
+     - -68.8
      - -65.0
-     - -60.5
+     - -60.3
      - dBc
      - extracted core, sign-off (limit -40)
    * - THD, 10 mismatch samples at tt
-     - -65.8
+     - -65.0
      -
-     - -64.3
+     - -63.8
      - dBc
      - extracted core, sign-off (limit -40)
    * - Deviation from linearity of one gm_cell, +/-0.4 V
@@ -201,57 +198,57 @@ ff_hot.
      - %
      - extracted core, sign-off (limit 2)
    * - -3 dB frequency, code 011
-     - 180.1
-     - 198.1
-     - 276.0
+     - 171.3
+     - 187.2
+     - 262.6
      - kHz
      - extracted core, sign-off (limit 140 to 280)
    * - -3 dB frequency, picked code
-     - 187.0
-     - 198.1
-     - 214.4
+     - 186.9
+     - 187.2
+     - 208.5
      - kHz
      - extracted core, sign-off (limit 180 to 220)
    * - Passband gain, 50 kHz, from a supply ramp
      - -0.16
      - 0.01
-     - 0.06
+     - 0.05
      - dB
      - extracted core, sign-off (limit -1 to 1)
    * - Alias rejection, 850 kHz against 50 kHz
      -
-     - 25.8
+     - 26.8
      -
      - dB
      - extracted core, sign-off, tt only (limit 20)
    * - Output noise, 10 Hz to 1 MHz, picked code
-     - 66.2
-     - 104.1
-     - 116.1
+     - 65.0
+     - 101.4
+     - 121.1
      - uVrms
      - extracted core, sign-off (limit 150)
    * - Sampled noise estimate, 10 Hz to 100 MHz
-     - 90.0
-     - 128.9
-     - 145.6
+     - 89.1
+     - 126.6
+     - 149.8
      - uVrms
      - extracted core, .noise estimate, curves
    * - Common-mode phase margin, node 1
-     - 64.1
-     - 69.8
-     - 69.9
+     - 64.3
+     - 70.1
+     - 70.4
      - deg
      - extracted core, sign-off (limit 55)
    * - Common-mode phase margin, node 2
-     - 65.0
-     - 71.4
-     - 71.7
+     - 64.2
+     - 70.5
+     - 70.6
      - deg
      - extracted core, sign-off (limit 55)
    * - Replica loop phase margin
-     - 89.4
-     - 89.5
-     - 89.6
+     - 88.7
+     - 89.0
+     - 89.0
      - deg
      - extracted core, sign-off (limit 45)
    * - Follower and switch resistance
@@ -259,10 +256,10 @@ ff_hot.
      - 7.19
      - 8.78
      - kOhm
-     - schematic, sign-off (limit 27)
+     - extracted core, sign-off (limit 27)
    * - Supply current, clock running, no input
      - 257.0
-     - 345.7
+     - 345.8
      - 507.6
      - uA
      - extracted core, sign-off at tt (limit 350), supply bench at
@@ -274,14 +271,14 @@ ff_hot.
      - us
      - extracted core, curves
    * - Start-up, 1 ms ramp
-     - 30.2
+     - 30.1
      - 32.5
      - 42.6
      - us
      - extracted core, sign-off (limit 20, unmet)
    * - Untrimmed offset, sigma of 30 samples at tt
      -
-     - 6.49
+     - 7.65
      -
      - mV
      - extracted core, sign-off (stretch 5, unmet)
@@ -292,35 +289,36 @@ ff_hot.
      - uS
      - extracted core, model bench
    * - Model THD error against the transistors
-     - 0.47
-     - 0.47
-     - 2.18
+     - 0.13
+     - 0.37
+     - 2.29
      - dB
      - model and extracted core, model bench (limit 3)
    * - Off current, ena low, 100 us after ena falls
      - 0.83
-     - 1.18
-     - 10.9
+     - 1.24
+     - 11.2
      - nA
      - extracted core, sign-off (limit 1000)
    * - Wake-up, 0.2 V differential DC input
-     - 7.4
+     - 8.4
      - 10.4
      - 13.4
      - us
      - extracted core, sign-off (limit 20)
    * - SNDR estimate, 0.8 Vppd, 50 kHz
-     - 60.1
+     - 60.3
      - 63.0
      - 64.1
      - dB
-     - model distortion with .noise, sweeps
+     - model distortion with .noise of the extracted core, sweeps
 
 The supply current at every corner and crossing is listed in the next
-table, from bench supply in the sign-off (tt), in ``signoff sim`` runs at
-the other three corners and in ``make crossings``, all on the extracted
-core with the enables in. Only tt is judged against the 350 uA of the
-specification. The enables added no current, so the 4.3 uA left at tt is
+table, from bench supply of ``make curves`` on the extracted core
+(doc/supply_current.csv). Each figure is the mean avdd current from 10 to
+20 us with the clock running, no input and code 011, and the sign-off
+gives the same figure at tt. Only tt is judged against the 350 uA of the
+specification. The enables added no current, so the 4.2 uA left at tt is
 the margin of the row.
 
 .. list-table::
@@ -329,7 +327,7 @@ the margin of the row.
    * - Transistors, passives, supply, temperature
      - Current (uA)
    * - tt, typical, 3.3 V, 27 C
-     - 345.7
+     - 345.8
    * - ss, high, 3.0 V, -40 C (ss_cold)
      - 257.0
    * - ff, low, 3.6 V, 85 C (ff_hot)
@@ -339,11 +337,11 @@ the margin of the row.
    * - ss, high, 3.0 V, 85 C
      - 241.2
    * - ss, high, 3.6 V, -40 C
-     - 463.1
+     - 463.2
    * - ss, high, 3.6 V, 85 C
-     - 379.8
+     - 379.9
    * - ff, low, 3.0 V, -40 C
-     - 311.1
+     - 311.2
    * - ff, low, 3.0 V, 85 C
      - 299.1
    * - ff, low, 3.6 V, -40 C
@@ -360,8 +358,9 @@ of each node is 8.27 pF x 1.18^code per side, so each code moves the
 cut-off by the same 18 %, less than the 1.22 ratio of the 180 to 220 kHz
 window. The picked code, its cut-off and those of its neighbours are
 listed in the next table for every corner and crossing, from bench codes
-of ``make curves`` (doc/trim_table.csv). The last two columns give how
-far Gm may still fall or rise before no code is left in the window.
+of ``make curves`` on the extracted core (doc/trim_table.csv). The last
+two columns give how far Gm may still fall or rise before no code is left
+in the window.
 
 .. list-table::
    :header-rows: 1
@@ -375,101 +374,173 @@ far Gm may still fall or rise before no code is left in the window.
      - Gm may fall (%)
      - Gm may rise (%)
    * - tt, typical, 3.3 V, 27 C
-     - 198.5
+     - 187.2
      - 011
-     - 198.5
-     - 236.2
-     - 167.0
-     - 46.5
-     - 119.9
+     - 187.2
+     - 221.7
+     - 158.2
+     - 42.2
+     - 130.1
    * - ss, high, 3.0 V, -40 C
-     - 180.4
+     - 171.2
      - 010
-     - 214.8
-     - 256.3
-     - 180.4
-     - 41.2
-     - 142.2
+     - 203.0
+     - 240.9
+     - 171.2
+     - 37.1
+     - 152.1
    * - ff, low, 3.6 V, 85 C
-     - 222.6
-     - 100
-     - 187.3
-     - 222.6
-     - 157.8
-     - 52.2
-     - 96.0
+     - 208.4
+     - 011
+     - 208.4
+     - 246.6
+     - 176.2
+     - 47.9
+     - 106.2
    * - ff, high, 3.6 V, -40 C
-     - 276.4
+     - 262.5
      - 101
-     - 195.4
-     - 232.2
-     - 164.6
-     - 61.8
-     - 58.5
+     - 186.9
+     - 221.4
+     - 157.8
+     - 59.1
+     - 64.9
    * - ss, high, 3.0 V, 85 C
-     - 118.4
+     - 112.4
      - 000 (end)
-     - 200.5
+     - 187.2
      -
-     - 167.9
-     - 10.2
-     - 268.1
+     - 157.8
+     - 3.9
+     - 283.4
    * - ss, high, 3.6 V, -40 C
-     - 252.2
+     - 239.6
      - 100
-     - 212.0
-     - 252.2
-     - 178.3
-     - 58.1
-     - 73.7
+     - 202.0
+     - 239.6
+     - 170.5
+     - 55.2
+     - 80.7
    * - ss, high, 3.6 V, 85 C
-     - 158.6
-     - 010
-     - 188.9
-     - 225.3
-     - 158.6
-     - 33.1
-     - 175.3
-   * - ff, low, 3.0 V, -40 C
-     - 255.8
-     - 100
-     - 215.2
-     - 255.8
-     - 181.3
-     - 58.4
-     - 70.7
-   * - ff, low, 3.0 V, 85 C
-     - 167.4
-     - 010
-     - 199.0
-     - 236.9
-     - 167.4
-     - 36.3
-     - 160.1
-   * - ff, low, 3.6 V, -40 C
-     - 349.8
-     - 110
-     - 208.5
-     - 247.5
-     - 175.8
-     - 69.7
-     - 25.1
-   * - ss, low, 3.0 V, 85 C
-     - 148.4
+     - 150.7
      - 001
-     - 210.0
-     - 250.3
-     - 176.4
-     - 28.1
-     - 193.5
+     - 212.0
+     - 251.8
+     - 178.7
+     - 28.5
+     - 186.5
+   * - ff, low, 3.0 V, -40 C
+     - 239.6
+     - 100
+     - 202.5
+     - 239.6
+     - 171.2
+     - 54.7
+     - 79.6
+   * - ff, low, 3.0 V, 85 C
+     - 156.7
+     - 010
+     - 185.3
+     - 219.1
+     - 156.7
+     - 30.5
+     - 173.8
+   * - ff, low, 3.6 V, -40 C
+     - 327.5
+     - 110
+     - 197.6
+     - 233.8
+     - 167.2
+     - 67.0
+     - 31.6
+   * - ss, low, 3.0 V, 85 C
+     - 138.9
+     - 001
+     - 194.2
+     - 229.8
+     - 164.2
+     - 21.7
+     - 208.8
 
 Only ss transistors at 3.0 V and 85 C pick an end of the bank (code 000),
-with 10.2 % of Gm fall left. The untrimmed cut-off leaves 140 to 280 kHz
-there and at ff, 3.6 V, -40 C (118.4 and 349.8 kHz), because Gm spans
-2.25:1 over the crossings while the vcm window fixes the gate level of
-the input device (crossing record, section 7). The table reads the
-cut-off of each code by log-frequency interpolation, up to 0.17 kHz below
-the figure of the sign-off's own trim search.
+with 3.9 % of Gm fall left. The untrimmed cut-off leaves 140 to 280 kHz
+there, at ss with low passives at 3.0 V and 85 C, and at ff, 3.6 V, -40 C
+(112.4, 138.9 and 327.5 kHz), because Gm spans 2.25:1 over the crossings
+while the vcm window fixes the gate level of the input device (crossing
+record, section 7). The trim brings all three into the window. The table
+reads the cut-off of each code by log-frequency interpolation, up to
+0.09 kHz below the figure of the trim bench's own search (sign-off and
+``make crossings``), and picks the same code as that search at every
+corner and crossing.
+
+The capacitance of one bank at every code is listed in the next table,
+from the extracted trim_cap (bench bank of ``signoff run
+signoff/trim_cap.toml``, the top plate at 5/11 of avdd and driven at
+200 kHz, without the device and wire load of the node), with the
+schematic bank at tt beside it (the same bench with ``signoff sim
+--schematic``). Every step lies within 0.14 % of 1.18 at
+the three corners (row bank_step, at most 2 %), and the bank rises with
+every code (row bank_monotonic). The extracted bank is 4.9 to 8.3 % above
+the schematic, mostly from the plate overlap that Magic counts (section
+10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Schematic, tt (pF)
+     - tt (pF)
+     - ss_cold (pF)
+     - ff_hot (pF)
+     - Step at tt
+   * - 000
+     - 7.89
+     - 8.54
+     - 9.47
+     - 7.65
+     -
+   * - 001
+     - 9.37
+     - 10.07
+     - 11.19
+     - 9.01
+     - 1.1801
+   * - 010
+     - 11.13
+     - 11.89
+     - 13.22
+     - 10.63
+     - 1.1801
+   * - 011
+     - 13.20
+     - 14.03
+     - 15.61
+     - 12.53
+     - 1.1802
+   * - 100
+     - 15.64
+     - 16.56
+     - 18.44
+     - 14.78
+     - 1.1802
+   * - 101
+     - 18.53
+     - 19.54
+     - 21.77
+     - 17.43
+     - 1.1800
+   * - 110
+     - 21.93
+     - 23.06
+     - 25.70
+     - 20.56
+     - 1.1804
+   * - 111
+     - 25.95
+     - 27.21
+     - 30.32
+     - 24.25
+     - 1.1797
 
 7 Typical characteristics
 =========================
@@ -480,7 +551,7 @@ the figure of the sign-off's own trim search.
 The magnitude of (outp - outn) over the differential input, with the
 switch in track, is shown below at every code and the four corners
 (bench codes of ``make curves``, extracted core). The picked code is
-drawn thick. No code rises more than 0.06 dB above its 1 kHz value.
+drawn thick. No code rises more than 0.05 dB above its 1 kHz value.
 
 .. image:: response.png
 
@@ -488,26 +559,29 @@ drawn thick. No code rises more than 0.06 dB above its 1 kHz value.
 --------------
 
 The distortion of the held samples is shown below against amplitude at
-50 kHz and against frequency at 0.8 Vppd, from the model at every corner
-with transistor points where the model must hold (benches amplitude and
-frequency of ``make sweeps``, doc/sweep_thd_amplitude.csv and
-doc/sweep_thd_frequency.csv). Each point runs at the code of its own trim
-search. The sweep decks put a time point every 0.25 ns on the falling
-clock edge, because with the simulator's default steps the charge
-injection of the sampling switch is resolved only to 10 to 70 uV from
-sample to sample (section 11). Their THD at 0.8 Vppd and 50 kHz
-therefore differs by up to 0.9 dB from that of the thd bench (ff_hot).
+50 kHz and against frequency at 0.8 Vppd (benches amplitude and frequency
+of ``make sweeps``, doc/sweep_thd_amplitude.csv and
+doc/sweep_thd_frequency.csv). The curves come from the model, fitted at
+every corner on the extracted core, and the transistor points, where the
+model must hold, from the extracted core itself. Each point runs at the
+code of its own trim search. The sweep decks put a time point every
+0.25 ns on the falling clock edge, because with the simulator's default
+steps the charge injection of the sampling switch is resolved only to 10
+to 70 uV from sample to sample (section 11). Their THD at 0.8 Vppd and
+50 kHz therefore differs from that of the thd bench by up to 0.6 dB on
+the transistors and from that of the model bench by up to 1.0 dB on the
+model, both at ff_hot.
 
 .. image:: sweep_thd_amplitude.png
 
 THD rises about 12 dB per doubling of the amplitude, as third order
 does. The model and transistor points are listed in the next table, in
-dBc. At tt, ss_cold and ff_hot the transistors lie within 0.6 dB of the
-model up to 1.6 Vppd. At ff_high_rc they leave the model by more than
-3 dB from 1.2 Vppd, because the output devices there have the least
-saturation margin (0.126 V at full scale), which the model's fits with
-held outputs cannot show. The model's curve above 1.0 Vppd at ff_high_rc
-is therefore optimistic.
+dBc. At tt, ss_cold and ff_hot the transistors lie within 0.8 dB of the
+model up to 1.6 Vppd. At ff_high_rc they lie 2.0 and 2.8 dB above it at
+0.8 and 1.0 Vppd and leave it by more than 3 dB from 1.2 Vppd, because
+the output devices there have the least saturation margin (0.125 V at
+full scale), which the model's fits with held outputs cannot show. The
+model's curve above 1.0 Vppd at ff_high_rc is therefore optimistic.
 
 .. list-table::
    :header-rows: 1
@@ -522,66 +596,68 @@ is therefore optimistic.
      - ff_high_rc, model
      - ff_high_rc, transistors
    * - 0.4
-     - -77.5
      - -77.4
-     - -72.9
+     - -77.0
+     - -73.2
      -
-     - -81.0
+     - -81.8
      -
-     - -77.7
+     - -78.5
      -
    * - 0.8
      - -65.3
-     - -65.2
-     - -60.9
+     - -64.9
+     - -61.0
      - -60.3
-     - -68.9
-     - -68.9
+     - -69.7
+     - -69.4
      - -64.8
-     - -62.6
+     - -62.8
    * - 1.0
-     - -61.4
+     - -61.3
      -
-     - -57.0
+     - -57.1
      -
-     - -65.0
+     - -65.6
      -
      - -60.2
      - -57.3
    * - 1.2
-     - -58.2
-     - -58.0
+     - -58.1
+     - -57.8
      - -53.8
      -
-     - -61.8
+     - -62.3
      -
      - -56.2
      - -47.1
    * - 1.6
-     - -53.1
      - -53.0
-     - -48.7
-     - -48.7
-     - -56.8
-     - -56.8
+     - -52.8
+     - -48.5
+     - -48.5
+     - -57.0
+     - -57.1
      - -49.4
-     - -28.9
+     - -29.0
 
 .. image:: sweep_thd_frequency.png
 
-Against frequency, THD is highest between 50 and 70 kHz, from -60.3 dBc
-(ss_cold) to -69.3 dBc (ff_hot), and falls steeply above 100 kHz, where
+Against frequency, THD is highest between 50 and 70 kHz, from -60.9 dBc
+(ss_cold) to -69.5 dBc (ff_hot), and falls steeply above 100 kHz, where
 the third harmonic lies beyond the cut-off. These records start 1 ms
 after the tone. They did so because a slow transient followed the tone's
 onset at 85 C until the banks' keepers of section 8.4 removed it.
 
 A coherent record of 16384 held samples (819 cycles, 49.99 kHz, 0.8
-Vppd) was run on the model at each corner (bench spectrum of ``make
-sweeps``, doc/sweep_spectrum.csv). Its figures are listed in the next
-table, in dBc. The third harmonic sets THD at every corner, the fifth
-lies between -99 and -129 dBc and the even harmonics below -149 dBc. The
-floor lies below -140 dBc at every corner. One corner took 1006 to 1064 s
-of CPU in this run, which shared the cores with three other sweeps.
+Vppd) was run on the model, fitted at each corner on the extracted core
+(bench spectrum of ``make sweeps``, doc/sweep_spectrum.csv). Its figures
+are listed in the next table, in dBc. The third harmonic sets THD at
+every corner. The second lies between -109 and -117 dBc, the fifth
+between -92 and -117 dBc and the fourth below -128 dBc. At ff_hot the
+second lies above the fifth. The floor lies below -140 dBc at every
+corner. One corner took 798 to 983 s of CPU in this run, which shared
+the cores with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -593,24 +669,24 @@ of CPU in this run, which shared the cores with three other sweeps.
      - HD5
    * - tt
      - -65.3
-     - -153.1
+     - -116.7
      - -65.3
-     - -111.3
+     - -114.3
    * - ss_cold
-     - -60.9
-     - -177.6
-     - -60.9
-     - -106.6
+     - -61.0
+     - -117.3
+     - -61.0
+     - -116.7
    * - ff_hot
-     - -68.9
-     - -200.0
-     - -68.9
-     - -128.9
+     - -69.7
+     - -108.7
+     - -69.7
+     - -113.3
    * - ff_high_rc
      - -64.8
-     - -178.9
+     - -113.8
      - -64.8
-     - -98.6
+     - -92.2
 
 .. image:: sweep_spectrum.png
 
@@ -636,19 +712,19 @@ within 1e-6. The common-mode blocks add no differential noise.
      - ss, low passives, 3.0 V, 85 C (%)
    * - gm2 (gm_cell of node 2)
      - 37.7
-     - 41.5
+     - 41.7
    * - gm_damp
-     - 23.0
-     - 22.8
+     - 22.7
+     - 22.5
    * - gm_in
-     - 18.4
-     - 18.5
+     - 18.2
+     - 18.3
    * - gm3 (gm_cell of node 1)
      - 13.6
      - 13.8
    * - out_buffer
-     - 7.3
-     - 3.4
+     - 7.7
+     - 3.7
    * - driver source resistors
      - 0.1
      - 0.1
@@ -656,14 +732,14 @@ within 1e-6. The common-mode blocks add no differential noise.
      - 0.0
      - 0.0
    * - Total (uVrms)
-     - 104.1
-     - 159.2
+     - 101.4
+     - 153.5
 
 The same runs are split by device role in the next table, summed over the
 four transconductors (doc/noise_roles.csv). The degeneration resistors
-carry about two thirds of the power, and more where the resistors are
-low, which is why ss transistors with low passives at 3.0 V and 85 C miss
-the 150 uVrms row.
+carry 61 % of the power at tt and 66 % where the resistors are low, which
+is why ss transistors with low passives at 3.0 V and 85 C miss the
+150 uVrms row.
 
 .. list-table::
    :header-rows: 1
@@ -672,20 +748,20 @@ the 150 uVrms row.
      - tt (%)
      - ss, low passives, 3.0 V, 85 C (%)
    * - sink resistor
-     - 23.0
-     - 24.7
+     - 22.7
+     - 24.6
    * - mirror resistors
-     - 20.1
-     - 21.4
+     - 19.8
+     - 21.2
    * - source resistors
-     - 18.5
-     - 20.4
+     - 18.3
+     - 20.3
    * - input PMOS
-     - 14.2
+     - 14.3
      - 9.9
    * - attenuator follower
-     - 7.8
-     - 5.1
+     - 7.9
+     - 5.3
    * - output sink
      - 3.8
      - 6.8
@@ -703,10 +779,10 @@ The SAR takes samples, so the follower and switch noise into its 2 pF,
 whose pole lies at 3 to 8 MHz, folds into the 1 MS/s record. ngspice has
 no periodic noise analysis, so the sampled noise is an estimate: the
 .noise of the output with the switch in track integrated from 10 Hz to
-100 MHz (bench noise_sampled of ``make curves``, doc/noise_sampled.csv).
-It is listed in the next table beside the 10 Hz to 1 MHz figure of the
-noise row. The kit gives a fully-on switch less than its thermal noise,
-so both can read slightly low.
+100 MHz (bench noise_sampled of ``make curves``, extracted core,
+doc/noise_sampled.csv). It is listed in the next table beside the 10 Hz
+to 1 MHz figure of the noise row. The kit gives a fully-on switch less
+than its thermal noise, so both can read slightly low.
 
 .. list-table::
    :header-rows: 1
@@ -718,37 +794,38 @@ so both can read slightly low.
      - out_buffer share of the wide band (%)
    * - tt
      - 3
-     - 104.1
-     - 128.9
-     - 38.4
+     - 101.4
+     - 126.6
+     - 39.8
    * - ss_cold
      - 2
-     - 88.9
-     - 108.8
-     - 37.7
+     - 86.6
+     - 106.9
+     - 39.1
    * - ff_hot
-     - 4
-     - 116.1
-     - 145.6
-     - 39.6
+     - 3
+     - 121.1
+     - 149.8
+     - 37.4
    * - ff_high_rc
      - 5
-     - 66.2
-     - 90.0
-     - 54.5
+     - 65.0
+     - 89.1
+     - 55.6
    * - ss, low passives, 3.0 V, 85 C
      - 1
-     - 159.2
-     - 182.2
-     - 24.4
+     - 153.5
+     - 177.0
+     - 25.8
 
 SNDR is estimated as the held tone over the sum of the model's harmonics
-2 to 9 and the sampled noise of the table above (benches amplitude and
-sampled_noise of ``make sweeps``, doc/sweep_sndr.csv). It combines model
-distortion with a .noise estimate, so it is an estimate too. The figures
-at full scale and the peak of the 0.1 to 1.6 Vppd grid are listed in the
-next table. Above 1.0 Vppd at ff_high_rc the distortion term is
-optimistic, as section 7.2 explains.
+2 to 9 and the sampled noise of the extracted core (benches amplitude and
+sampled_noise of ``make sweeps``, doc/sweep_sndr.csv). The noise bench
+gives the same wide-band figures as the table above. The estimate
+combines model distortion with a .noise estimate, so it is an estimate
+too. The figures at full scale and the peak of the 0.1 to 1.6 Vppd grid
+are listed in the next table. Above 1.0 Vppd at ff_high_rc the
+distortion term is optimistic, as section 7.2 explains.
 
 .. list-table::
    :header-rows: 1
@@ -759,19 +836,19 @@ optimistic, as section 7.2 explains.
      - At (Vppd)
    * - tt
      - 63.0
-     - 63.4
+     - 63.5
      - 0.6
    * - ss_cold
-     - 60.1
-     - 62.7
+     - 60.3
+     - 62.9
      - 0.6
    * - ff_hot
      - 64.1
      - 64.1
      - 0.8
    * - ff_high_rc
-     - 63.6
-     - 65.7
+     - 63.7
+     - 65.8
      - 0.6
 
 .. image:: sweep_sndr.png
@@ -783,8 +860,8 @@ The gain follows Gm of gm_in at the input level and falls as the driver's
 common mode moves from vcm, while THD stays below -40 dBc over +/-0.3 V.
 The driver offsets at which the gain leaves +/-1 dB and the worst THD of
 the offsets run are listed in the next table, from benches cm_gain and
-cm_thd of ``make curves`` (doc/common_mode_range.csv). The cut-off moves
-less than 0.5 % over +/-0.3 V.
+cm_thd of ``make curves`` (extracted core, doc/common_mode_range.csv).
+The cut-off moves less than 0.5 % over +/-0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -800,21 +877,21 @@ less than 0.5 % over +/-0.3 V.
      - -0.23
      - +0.18
      - -0.3 to +0.3, 7 points
-     - -63.4
+     - -62.9
    * - ss_cold
-     - 1.360
+     - 1.361
      - -0.20
      - +0.11
      - -0.3, -0.2, 0, +0.2
-     - -57.8
+     - -57.5
    * - ff_hot
-     - 1.631
+     - 1.632
      - -0.29
-     - +0.22
+     - +0.23
      - -0.3, 0, +0.3
-     - -60.1
+     - -67.0
    * - ff_high_rc
-     - 1.634
+     - 1.635
      - -0.26
      - +0.22
      - not run
@@ -826,13 +903,13 @@ less than 0.5 % over +/-0.3 V.
      - not run
      -
    * - ff, 3.0 V, 85 C
-     - 1.357
-     - -0.22
-     - +0.15
+     - 1.358
+     - -0.21
+     - +0.16
      - -0.3, 0, +0.3
-     - -53.1
+     - -63.1
    * - ff, 3.6 V, -40 C
-     - 1.633
+     - 1.634
      - -0.26
      - +0.22
      - not run
@@ -857,10 +934,11 @@ settles 32.5 us later, beyond the 20 us of the start-up row.
 ----------
 
 The untrimmed input-referred offset of 30 fixed-seed mismatch samples at
-tt has a mean of 0.21 mV and a sigma of 6.92 mV (bench offset of ``make
+tt has a mean of -0.76 mV and a sigma of 7.65 mV (bench offset of ``make
 curves``, extracted core, doc/offset_samples.csv), against the 5 mV
-stretch row. It is set mostly by the degenerated mirrors, whose current
-follows their resistors (list of design failures, entry 13).
+stretch row. The sign-off runs the same 30 samples and gives the same
+sigma. The offset is set mostly by the degenerated mirrors, whose
+current follows their resistors (list of design failures, entry 13).
 
 .. image:: offset.png
 
@@ -910,7 +988,7 @@ at tt, ss_cold, ff_hot and ss, 3.0 V, 85 C (operating point and DC sweep
 of one attenuator half with its switch), so the attenuation, THD and vcm are as before. The divider is
 opened at its avss end because a switch at the avdd end would lower vcm,
 which raises the supply current. The enable devices add no current in
-operation: the supply current at tt is 345.7 uA, against 346.3 uA before
+operation: the supply current at tt was 345.7 uA, against 346.3 uA before
 power-down was added, and THD and noise moved by 0.3 dB and 0.1 uVrms or
 less at every corner except THD at ff_hot (section 8.4).
 
@@ -923,7 +1001,7 @@ running and the driver holding both inputs at avss, at the old vcm (5/11
 of avdd) or at avdd (bench off). The three input levels agree to four
 digits, because the inputs see only the gates of gm_in's followers,
 whose sources the pull-ups hold at avdd. Every figure comes from the
-extracted core.
+extracted core, with every leaf drawn.
 
 The off current at every corner and crossing is listed in the next
 table, from the sign-off (corners) and ``make crossings`` (crossings).
@@ -937,60 +1015,60 @@ table, from the sign-off (corners) and ``make crossings`` (crossings).
      - Inputs at avdd (nA)
      - Held drift (LSB)
    * - tt, typical, 3.3 V, 27 C (tt)
-     - 1.18
-     - 1.18
-     - 1.18
-     - 0.051
+     - 1.24
+     - 1.24
+     - 1.24
+     - 0.355
    * - ss, high, 3.0 V, -40 C (ss_cold)
      - 0.83
      - 0.83
      - 0.83
-     - 0.045
+     - 0.292
    * - ff, low, 3.6 V, 85 C (ff_hot)
-     - 10.9
-     - 10.9
-     - 10.9
-     - 0.058
+     - 11.2
+     - 11.2
+     - 11.2
+     - 0.432
    * - ff, high, 3.6 V, -40 C (ff_high_rc)
-     - 1.07
-     - 1.07
-     - 1.07
-     - 0.046
+     - 1.20
+     - 1.20
+     - 1.20
+     - 0.334
    * - ss, high, 3.0 V, 85 C
-     - 2.27
-     - 2.27
-     - 2.27
-     - 0.044
+     - 2.35
+     - 2.35
+     - 2.35
+     - 0.297
    * - ss, high, 3.6 V, -40 C
-     - 1.01
-     - 1.01
-     - 1.01
-     - 0.045
+     - 1.10
+     - 1.10
+     - 1.10
+     - 0.315
    * - ss, high, 3.6 V, 85 C
-     - 2.73
-     - 2.73
-     - 2.73
-     - 0.044
+     - 3.04
+     - 3.04
+     - 3.04
+     - 0.316
    * - ff, low, 3.0 V, -40 C
-     - 0.88
-     - 0.88
-     - 0.88
-     - 0.057
+     - 0.89
+     - 0.89
+     - 0.89
+     - 0.396
    * - ff, low, 3.0 V, 85 C
-     - 9.23
-     - 9.23
-     - 9.23
-     - 0.057
+     - 9.38
+     - 9.38
+     - 9.38
+     - 0.406
    * - ff, low, 3.6 V, -40 C
-     - 1.07
-     - 1.07
-     - 1.07
-     - 0.058
+     - 1.20
+     - 1.20
+     - 1.20
+     - 0.424
    * - ss, low, 3.0 V, 85 C
-     - 2.27
-     - 2.27
-     - 2.27
-     - 0.056
+     - 2.35
+     - 2.35
+     - 2.35
+     - 0.375
 
 The per-block split at ff_hot (bench off with the avdd of each block
 measured apart, inputs at avss, schematic) is 6.7 nA in the four capacitor banks (decoders,
@@ -1001,9 +1079,15 @@ off-current row holds 1000 nA at every corner, and the goal of 100 nA is
 met everywhere.
 
 The charge on the SAR capacitors stays where the last hold phase left
-it. Over the 100 us the held differential voltage moves by 0.045 to
-0.058 LSB (0.78 mV) at the four corners, against 0.5 LSB in the
-project's row. A clock driver that ena did not stop would close the
+it. Over the 100 us the held differential voltage moves by 0.29 to
+0.43 LSB (0.78 mV) at the four corners and 0.30 to 0.42 LSB at the
+crossings, against 0.5 LSB in the project's row. With ena low the
+follower outputs float while sample keeps running, and the extracted
+wiring of out_switch couples sample to fp and to outp, so the held
+voltage reads 0.27 mV lower in each low phase of sample than in its high
+phases, and ena's own edge adds 0.13 mV (bench off at ff_hot, list of
+design failures, entry 32). With the schematic buffer the drift was
+0.045 to 0.058 LSB. A clock driver that ena did not stop would close the
 switches onto the capacitors on every track phase. That case, with the
 clock driver of the step before power-down, drew 230 nA and moved the
 held voltage by 1.46 LSB at tt (bench off, schematic).
@@ -1018,9 +1102,10 @@ input of 0.2 V differential from a driver that takes its common mode from
 vcm (bench wake). The bench starts from the operating point with ena low,
 which is the state after any sleep, and takes the final values from a
 run with ena high throughout. The times are listed in the next table,
-from the extracted core in the sign-off (corners) and ``make crossings``
-(crossings), with those of the toggle run of section 8.3. The worst is
-13.4 us at ss_cold.
+from the extracted core (every leaf drawn) in the sign-off (corners) and
+``make crossings`` (crossings), with those of the toggle run of section
+8.3. The worst is 13.4 us, at ss_cold and after a toggle at ss, 3.0 V,
+85 C.
 
 .. list-table::
    :header-rows: 1
@@ -1033,42 +1118,44 @@ from the extracted core in the sign-off (corners) and ``make crossings``
      - 10.4
    * - ss, high, 3.0 V, -40 C (ss_cold)
      - 13.4
-     - 12.4
+     - 13.4
    * - ff, low, 3.6 V, 85 C (ff_hot)
-     - 7.4
+     - 8.4
      - 8.4
    * - ff, high, 3.6 V, -40 C (ff_high_rc)
      - 12.4
-     - 11.4
+     - 12.4
    * - ss, high, 3.0 V, 85 C
-     - 10.4
+     - 11.4
      - 13.4
    * - ss, high, 3.6 V, -40 C
      - 11.4
-     - 10.4
+     - 11.4
    * - ss, high, 3.6 V, 85 C
-     - 10.4
+     - 11.4
      - 11.4
    * - ff, low, 3.0 V, -40 C
-     - 8.4
+     - 9.4
      - 8.4
    * - ff, low, 3.0 V, 85 C
-     - 9.4
-     - 9.4
+     - 10.4
+     - 10.4
    * - ff, low, 3.6 V, -40 C
      - 7.4
      - 7.4
    * - ss, low, 3.0 V, 85 C
-     - 8.4
-     - 8.4
+     - 9.4
+     - 9.4
 
-The wake-up at tt is shown below (bench wake at tt, extracted core). The
-bias currents settle within about 1 us and vcm within about 1.5 us. The
-nodes then wait near avss while vcmfb comes down from avdd, and rise at
-0.3 to 0.4 V/us at ss_cold and ff_high_rc, so the common modes are in
-their band after 6.8 to 8.1 us there. The 0.2 V step then needs 5 to 6
-us more to settle to 1 LSB. The goal of 10 us is reached only at ff_hot
-and at ff, 3.0 V, 85 C, because it needs vcmfb precharged near its
+The wake-up at tt is shown below (bench wake at tt in ``make curves``,
+extracted core). The bias currents settle within 0.6 to 1.2 us at the
+four corners (sign-off). The nodes then wait near avss while vcmfb comes
+down from avdd, so the common modes are in their band after 3.1 to
+4.4 us at tt and ff_hot and after 7.2 and 9.4 us at ss_cold and
+ff_high_rc. The 0.2 V step then needs 3.0 to 6.2 us more to settle to
+1 LSB. The goal of 10 us is reached only at ff_hot,
+at ff, 3.0 V, -40 C, at ff, 3.6 V, -40 C and with low passives at ss,
+3.0 V, 85 C, because it needs vcmfb precharged near its
 operating level at wake, which the off state (vcmfb at avdd) does not
 give. A SAR should not trust a conversion until 20 us after ena rises.
 
@@ -1098,9 +1185,10 @@ Without it an off bottom plate floats, follows the 1.5 V move of its node
 at wake-up and leaks back over about 1 ms at 85 C, which held the toggle
 run's samples 1.8 LSB off for the whole record at ff_hot (list of design
 failures, entry 19). The keepers also remove the slow transient after
-the onset of a tone at 85 C, so THD at ff_hot in the thd bench is now
--68.0 dBc against -62.5 dBc before, while tt, ss_cold and ff_high_rc
-moved by 0.3 dB or less (sign-off).
+the onset of a tone at 85 C, so THD at ff_hot in the thd bench went from
+-62.5 to -68.0 dBc, while tt, ss_cold and ff_high_rc moved by 0.3 dB or
+less (sign-off of the step that added them; -68.8 dBc now, with every
+leaf extracted).
 
 9 Behavioural model
 ===================
@@ -1131,7 +1219,8 @@ bench, on the same cells that the transistor runs use.
   fitted level. The model runs its own trim search.
 
 The fitted figures at the four corners are listed in the next table, from
-the model bench in the sign-off (extracted core). The deviation of the
+the model bench in the sign-off of section 5 (every leaf extracted, the
+model's banks from the extracted trim_array). The deviation of the
 linearity bench is that of the same run. The CPU times come from that
 run too, with eight runs sharing the cores.
 
@@ -1192,55 +1281,55 @@ run too, with eight runs sharing the cores.
      - 0.861, -0.0020
      - 0.859, -0.0025
      - 0.861, -0.0018
-     - 0.864, -0.0015
+     - 0.864, -0.0009
    * - Picked code, model and transistors
      - 3, 3
      - 2, 2
-     - 4, 4
+     - 3, 3
      - 5, 5
    * - Cut-off at the picked code, model and transistors (kHz)
-     - 198.9, 198.1
-     - 215.5, 214.4
-     - 187.9, 187.0
-     - 195.9, 195.2
+     - 188.1, 187.2
+     - 204.0, 203.1
+     - 209.6, 208.5
+     - 187.6, 186.9
    * - THD, model (dBc)
-     - -65.45
-     - -61.14
-     - -68.69
-     - -64.86
+     - -65.33
+     - -60.95
+     - -68.71
+     - -64.83
    * - THD, transistors (dBc)
-     - -64.97
-     - -60.52
-     - -68.04
-     - -62.68
+     - -64.96
+     - -60.27
+     - -68.84
+     - -62.53
    * - THD error (dB)
-     - 0.47
-     - 0.62
-     - 0.65
-     - 2.18
+     - 0.37
+     - 0.68
+     - 0.13
+     - 2.29
    * - CPU time of the THD point, model and transistors (s)
-     - 6.9, 68.8
-     - 6.7, 69.2
-     - 9.7, 73.3
-     - 7.6, 80.1
+     - 5.0, 82.8
+     - 4.3, 70.9
+     - 4.9, 70.7
+     - 5.3, 79.3
 
 The locked row holds the error within 3 dB at tt, and a row of the
 project's holds it at ss_cold, ff_hot and ff_high_rc, since the curves of
 section 7.2 come from the model there. At the supply and temperature
-crossings the error is 0.09 to 0.87 dB (``make crossings``). At 85 C the
+crossings the error is 0.01 to 1.00 dB (``make crossings``, every leaf
+extracted). At 85 C the
 off bottom-plate switches of the banks added distortion that the cells
 alone do not explain, so the model keeps the kit's switches, and with
-them the keepers of section 8.4. The 2.2 dB left at ff_high_rc, where the output devices have
+them the keepers of section 8.4. The 2.3 dB left at ff_high_rc, where the output devices have
 the least room, comes from the interplay of output swing and
 transconductance that the separable fits with held outputs cannot show.
 
 In the sweeps' own run at tt, one THD point at 0.8 Vppd and 50 kHz took
-12.9 s of CPU on the model against 104.0 s on the transistors, 8.0 times
-less, and the block sweeps for the fit 3.0 s once per corner (bench
-amplitude of ``make sweeps``, doc/sweep_speed.csv). The times vary with
-the load on the machine: that run shared the cores with three other
-sweeps, and the runs of the step before, on a lighter load, gave 17.5
-and 13.6 times.
+6.6 s of CPU on the model against 95.5 s on the extracted core, 14.6
+times less, and the block sweeps for the fit 3.2 s once per corner
+(bench amplitude of ``make sweeps``, doc/sweep_speed.csv). The times
+vary with the load on the machine, and that run shared the cores with
+other runs.
 
 A row of the project's on the fitted Gm of gm_cell (9.9 to 31.4 uS, the
 range that the trim covers) catches a slip in a fitted cell that moves
@@ -1250,40 +1339,142 @@ sign-off halves the sink resistors of gm_cell and is caught there.
 10 Layout, area and departures from the plan
 ============================================
 
-gm_cell and cmfb are drawn by layout/draw.tcl with Magic's device
-generators, with the input pair in a two-by-two common-centroid array
-with dummies, the mirror diodes and sinks interdigitated, and a guard
-ring. Both pass DRC in the kit's KLayout deck and in Magic's full rules
-and match their schematics in LVS (sign-off of signoff/gm_cell.toml and
-signoff/cmfb.toml). Both carry their enable devices (section 8), drawn at
-the ends of existing rows. The other cells are not drawn yet. The areas are
-listed in the next table (doc/area.csv): the bounding boxes of the drawn
-cells from their GDS, and the MIM plate area of the banks from the
-schematic.
+Every leaf is drawn by layout/draw.tcl, one set of tables per leaf read
+by one drawing procedure, with Magic's device generators. Each leaf
+passes DRC in the kit's KLayout deck and in Magic's full rules, matches
+its schematic in LVS and is extracted (capacitance only) in its own
+sign-off (signoff/LEAF.toml), where its own row is simulated on the
+extracted cell. out_switch and trim_array are cells of their own, placed
+as children in out_buffer and trim_cap and judged in their parents'
+sign-off. The filter's sign-off simulates all ten cells from their
+extractions. The wiring between leaves is not drawn, so integ1, integ2
+and the top cell keep their estimated wire loads. The matching that
+each leaf is drawn with is listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Leaf
+     - Matching
+     - Row on the leaf alone
+   * - gm_cell, gm_in, gm_damp
+     - input pair in a two-by-two common-centroid array with dummies,
+       attenuators and mirror units interdigitated, dummies at the row
+       ends, guard ring
+     - deviation (linearity bench of each cell)
+   * - cmfb
+     - the two sense pairs interleaved in one row, the tails and the
+       output sink side by side between dummies
+     - vcmfb_low (project row)
+   * - cm_ref
+     - replica and reference attenuators interdigitated (A B B A); MP,
+       MR and MC in one row; MD, MQ and MS in one row; the eleven
+       divider units in one row between two resistor dummies
+     - ref_loop_pm (refloop bench)
+   * - bias_core
+     - MN1a among MN2a to MN2d as B B A B B with dummies; MP1 and MP2
+       side by side between dummies, because a split 4 um finger would
+       leave its model bin
+     - bias_startup on bias_core alone (bias_start bench)
+   * - out_buffer, out_switch
+     - followers, sinks and both transmission gates mirrored about one
+       axis, clock driver on the axis, pins mirrored
+     - buffer_rout (buffer bench)
+   * - trim_cap, trim_array
+     - one bank per side, both sides instances of one cell; each switch
+       drain on its plate's bottom riser; the keepers in an n-well of
+       their own on top; the decoder in one row pair
+     - bank_step and bank_monotonic (project rows, bank bench)
+
+The outlines are listed in the next table (doc/area.csv, generated by
+``$PYTHON_EXE -m curves.area_table`` from the GDS files that ``make
+layout`` writes). The sum of the leaves placed in the filter is
+0.343 mm2. The filter's area is larger by the wiring between leaves,
+which is not drawn.
 
 .. list-table::
    :header-rows: 1
 
-   * - Item
-     - Size
+   * - Leaf
+     - Outline (um)
      - Area (um2)
      - In the filter
+     - Area in the filter (um2)
+   * - gm_in
+     - 98.46 x 207.23
+     - 20 403
+     - 1
+     - 20 403
    * - gm_cell
-     - 102.58 x 210.09 um
+     - 102.58 x 210.09
      - 21 551
-     - 2 (gm2 and gm3); gm_in and gm_damp are not drawn
+     - 2
+     - 43 101
+   * - gm_damp
+     - 91.46 x 215.69
+     - 19 727
+     - 1
+     - 19 727
    * - cmfb
-     - 89.07 x 120.29 um
+     - 89.07 x 120.29
      - 10 714
      - 2
-   * - trim_cap bank, MIM plates
-     - 25.94 pF with every increment in
-     - 12 878
-     - 4 banks, 51 511 um2
+     - 21 428
+   * - cm_ref
+     - 141.27 x 244.13
+     - 34 488
+     - 1
+     - 34 488
+   * - bias_core
+     - 59.66 x 93.63
+     - 5 586
+     - 1
+     - 5 586
+   * - out_buffer, with out_switch (25.94 x 58.70)
+     - 32.03 x 89.62
+     - 2 871
+     - 1
+     - 2 871
+   * - trim_cap, with trim_array (192.35 x 170.76)
+     - 204.50 x 238.33
+     - 48 736
+     - 4
+     - 194 945
+   * - Leaves of the filter
+     -
+     -
+     -
+     - 342 549
+
+The MIM plates of one bank take 12 878 um2 (25.94 pF with every
+increment in), so the four banks hold 51 511 um2 of plate, and trim_cap
+is 57 % of the leaf area. The layouts are shown below, the parents with
+their children.
+
+.. image:: gm_in_layout.png
 
 .. image:: gm_cell_layout.png
 
+.. image:: gm_damp_layout.png
+
 .. image:: cmfb_layout.png
+
+.. image:: cm_ref_layout.png
+
+.. image:: bias_core_layout.png
+
+.. image:: out_buffer_layout.png
+
+.. image:: trim_cap_layout.png
+
+Magic counts the overlap of each plate's metal4 with its metal3 bottom
+plate as a capacitance beside the MIM device, although the capm plate
+between them should shield it (list of design failures, entry 31). The
+extracted bank is therefore 4.9 to 8.3 % above its schematic, every
+figure of the filter carries the extra capacitance, and the cut-off of
+each code falls by about as much. The steps keep their 1.18 ratio to
+within 0.14 %, so the trim search absorbs the offset.
 
 The specification describes each integrator with 5 pF per side and a Gm
 near 6.3 uS. The design departs from this: each node has 8.27 pF x
@@ -1312,33 +1503,35 @@ pending list, which CI prints.
      - Value
      - Reason
    * - Start-up after a 1 ms supply ramp (limit 20 us)
-     - 30.2 to 42.6 us
+     - 30.1 to 42.6 us
      - The reference current follows avdd with about three times its
        relative change, so that vcm stays at 5/11 of avdd while the
        input device's source sits at avdd. Four references were tried,
        and their records (doc/attempts) put the row out of reach.
    * - Noise at ss transistors, low passives, 3.0 V, 85 C (limit 150)
-     - 159.1 uVrms
+     - 153.5 uVrms
      - Every degeneration drop falls by 15 % with the resistors. Three
-       sizings gave 161.0, 156.2 and 160.2 uVrms. By a first-order
-       estimate from the breakdown, 150 uVrms needs about 22 uA more in
-       gm2, and the supply row leaves 3.7 uA.
-   * - Untrimmed cut-off at ss, 3.0 V, 85 C and ff, 3.6 V, -40 C
-       (limit 140 to 280 kHz)
-     - 118.2 and 349.1 kHz
+       sizings gave 161.0, 156.2 and 160.2 uVrms on the core of the
+       step before, and the extracted banks now bring it to 153.5 uVrms.
+       By a first-order estimate from the breakdown, 150 uVrms needs
+       about 22 uA more in gm2, and the supply row leaves 4.2 uA.
+   * - Untrimmed cut-off at ss, 3.0 V, 85 C, at ss with low passives,
+       3.0 V, 85 C and at ff, 3.6 V, -40 C (limit 140 to 280 kHz)
+     - 112.4, 139.0 and 327.6 kHz
      - Gm spans 2.25:1 over the crossings because the vcm window fixes
-       the gate level of the input device. The trim brings both to
-       200.0 and 208.2 kHz.
+       the gate level of the input device, and the extracted banks are
+       4.9 to 8.3 % above their schematic (section 10). The trim brings
+       the three to 187.3, 194.3 and 197.6 kHz.
    * - Untrimmed offset sigma (stretch 5 mV)
-     - 6.49 mV
+     - 7.65 mV
      - The sink resistors of the mirrors set most of the variance;
        wider ones gave 5.96 mV for 55 % more cell area.
    * - Noise at the worst trim pick
-     - 145.8 uVrms at ff, 3.0 V, 85 C
-     - A pick at the top of the window (217 kHz) would give about 152
-       uVrms there.
+     - 141.1 uVrms at ff, 3.0 V, 85 C, picked at 185.3 kHz
+     - Scaled with the square root of the cut-off, a pick at the top of
+       the window (217 kHz) would give about 153 uVrms there.
    * - Driver common mode above vcm
-     - second dc state from +0.2 V (ss_cold) or +0.3 V (tt)
+     - second dc state from +0.2 V at ss_cold
      - An operating point found without a starting point can put node 2
        near avdd. Power-up and slow sweeps stay regulated, and the range
        of section 4 keeps clear of it.
@@ -1347,14 +1540,17 @@ pending list, which CI prints.
      - The cmfb makes up the current; the margins, loops and start-up
        hold there.
    * - Time step of the thd bench
-     - up to 0.6 dB on the model error
+     - model error 0.13 dB at ff_hot (model bench)
      - With the simulator's default steps the sampling switch's charge
        injection is resolved to 10 to 70 uV from sample to sample at
-       ff_hot. With a time point every 0.25 ns on the falling edge the
-       amplitude sweep puts the model within 0.01 dB of the transistors
-       at ff_hot, 0.8 Vppd, against 0.65 dB in the model bench. The
-       sweeps use it; the thd bench and the model bench do not yet.
+       ff_hot. The sweeps put a time point every 0.25 ns on the falling
+       edge; the thd bench and the model bench do not yet.
    * - Wake-up goal (10 us; the rows hold 20 us)
      - 10.4, 13.4 and 12.4 us at tt, ss_cold and ff_high_rc
      - The nodes wait near avss while vcmfb slews down from avdd. The
        goal needs vcmfb precharged near its operating level at wake.
+   * - Extracted bank capacitance
+     - 4.9 to 8.3 % above the schematic
+     - Magic counts the overlap of each plate's metal4 with its bottom
+       plate beside the MIM device (section 10). Every figure of the
+       filter carries it, and the trim absorbs it.

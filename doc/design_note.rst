@@ -96,8 +96,10 @@ inside its window leaves this spread, because the window is the only
 freedom the gate level has. The design therefore sizes the mirror and
 source drops for the high end, the noise for the low end, and lets the
 geometric trim absorb the spread of Gm. The untrimmed cut-off cannot
-follow: with the MIM corner it spans 118 to 350 kHz over the crossings,
-against 140 to 280 kHz, while the locked corners give 180.5 to 276.5 kHz.
+follow: with the MIM corner it spans 112 to 328 kHz over the crossings,
+against 140 to 280 kHz, while the four corners of the sign-off give
+171.3 to 262.6 kHz (``make crossings`` and the sign-off, every leaf
+extracted).
 
 The figures of one gm_cell are listed in the next table. They come from
 the cell and linearity benches in ``make crossings`` and ``signoff sim``

@@ -11,10 +11,11 @@ gives the failing case, its severity, the fix taken (or the reason for
 none) and the bench or test that now covers it. Figures in sections 2 to 4 come from
 the first cut's schematic, in the CI run of 2026-12-24 (``.ci/run``) at
 tt, ss_cold and ff_hot and in ``signoff sim`` runs outside CI elsewhere.
-Figures in sections 5 to 7 come from the final tree of 2026-12-25, with
-gm_cell and cmfb extracted, in ``signoff run`` of the project's
+Figures in sections 5 to 7 come from a tree of 2026-12-25 on which
+gm_cell and cmfb alone were extracted, in ``signoff run`` of the project's
 configuration and ``make crossings``, both made outside CI, unless the
-row names another run.
+row names another run. Each later section names its own runs; section 12
+comes from the final tree, with every leaf extracted.
 
 2 Review of the first plan
 ==========================
@@ -655,3 +656,75 @@ table.
        dBc before, and tt, ss_cold and ff_high_rc moved by 0.3 dB or
        less.
      - wake_toggle at ff_hot and ff_hot at 3.0 V, 85 C; thd
+
+12 Review of the plan for drawing every leaf
+============================================
+
+The plan for drawing the six leaves still simulated from their
+schematics was read against the cells, the layout script, the
+configurations and the benches before the drawing started. The three
+cases found and what now covers them are listed in the next table. Their
+IDs are those of that review; D1 to D3 of section 2 are other cases.
+Figures come from the final tree, with every leaf extracted, in
+``signoff run`` of each configuration outside CI unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+   * - D1
+     - stops the sign-off
+     - A drawn cell reaches the benches as one flat subcircuit in place
+       of its whole file, so trim_array and out_switch, defined inside
+       the files of trim_cap and out_buffer, would be gone once their
+       parents were drawn. The model bench and the sweeps instantiate
+       both directly. Their ideal wire loads would also fail LVS of the
+       parents.
+     - out_switch and trim_array have files of their own
+       (cells/out_switch.spice, cells/trim_array.spice), are drawn as
+       cells of their own and placed as children in their parents'
+       layouts, and are listed with their layouts wherever a bench
+       instantiates them. Their wire loads and the model's copies of
+       leaf loads are gone. The margin bench's cell reader keeps one
+       definition of a child that comes both under its parent and on
+       its own, and refuses two that differ.
+     - model_thd_error at tt (0.37 dB) and model_thd_error_corners
+       (0.13 to 2.29 dB) with every leaf drawn; fault
+       gm_cell_sink_resistor caught (model_gm_cell); ``make sweeps``
+       ran; tests of the cell reader
+   * - D2
+     - stops a leaf's sign-off
+     - The buffer deck instantiates bias_core and cm_ref without
+       including them, and a configuration supplies only the cells it
+       lists, so buffer_rout could not run in signoff/out_buffer.toml.
+     - Every leaf deck includes each cell it instantiates (the tool
+       drops the copies of listed cells). Each leaf's configuration
+       names its bench as its locked figure does: linearity (decks of
+       gm_in and gm_damp), refloop, buffer and bias_start, and the bank
+       bench for trim_cap's own rows.
+     - every leaf configuration ends SIGNOFF PASS
+   * - D3
+     - stops the layout
+     - The drawing procedure drew one n-well for every PMOS row, tied
+       to avdd, so the keepers of trim_array (bodies on top) would have
+       extracted on avdd. A resistor dummy was drawn as a MOS dummy,
+       and a floating one would fail LVS.
+     - The rows table has a column for the well net, and each well net
+       gets its own n-well and tap ring, spaced from the others by the
+       high-voltage n-well rule (2.0 um). A resistor group alone in a
+       row is drawn as a dummy segment with both ends on avss.
+     - DRC and LVS of trim_cap (keepers in their own well on top) and
+       cm_ref (the divider between two dummies), both SIGNOFF PASS
+
+The drawing step also found that the extracted wiring couples the
+sampling clock into the held outputs in power-down (list of design
+failures, entry 32). off_hold_drift moved from 0.045 to 0.058 LSB with
+the schematic buffer to 0.29 to 0.43 LSB at the four corners, and 0.30
+to 0.42 LSB at the crossings (``make crossings``), against 0.5 LSB. The
+row holds, and no change was made.

@@ -159,7 +159,7 @@ With the cmfb sense and reference inputs exchanged, node 1 latches and
 the cmloop bench reads a loop gain near 1e-11 with no defined phase.
 measure.loop refused the reading, the run gave no value, and a run with
 no value is no catch. measure.loop now reports a loop below unity at DC
-by its magnitude, and prints no margin when |T| never crosses 1, so the
+by its magnitude, and prints no margin when ``|T|`` never crosses 1, so the
 row cm_loopgain_int1 reads 1.2e-11 under the fault.
 
 12 Layout against schematic
@@ -320,3 +320,113 @@ the same side, because a 0.5 um gate puts its gate contact too close to
 the source and drain stubs. Every l=0.5 device is now drawn with its drain and
 source stubs on one side and its gate alone on the other, which put the
 drain stub of XMPo in cmfb on a vcmfb track above its row.
+
+23 Reused resistor segment lost its implant
+===========================================
+
+The first drawn gm_damp failed LVS with its diode resistors extracted as
+res_generic_po. Its segment cell has the same width and length as
+gm_cell's, so the layout script reused the cell already in memory, and
+the second GDS write of one Magic session dropped that cell's resistor
+implant layer (86/20). Every generated cell is now reloaded from disk
+before it is reused, and each GDS file matches the one written in a fresh
+Magic session.
+
+24 vcm track through the n-well ring of cm_ref
+==============================================
+
+The first drawn cm_ref failed LVS with vcm shorted to avdd. The MIM
+capacitor joins the lowest track of each of its nets, and that vcm track
+lay in the PMOS rows, so its extension to the plate crossed the metal1
+of the well ring. The rows are now ordered so that the lowest vcm and
+avss tracks lie in the last NMOS row, below the well.
+
+25 Wiring on the replica loop of cm_ref
+=======================================
+
+In the first floorplan of cm_ref the nets gr, vg, dr and dq ran past the
+280 um resistor row, and gr carried 96 fF of wiring against the 10 fF
+that the schematic had estimated. With the resistor row moved to the top
+of the cell gr carries 63 fF, and ref_loop_pm went from 88.8 to 89.0
+degrees at tt (refloop bench on cm_ref alone, extracted).
+
+26 Numerical ringing in the bias_start deck
+===========================================
+
+With the default trapezoidal integration, the current of the held copies
+rang point to point by about 3 % for the whole record after the ena
+edge. It stayed inside the 5 % band, so it would have hidden real
+margin. The deck now uses gear integration, and the ringing is gone.
+
+27 avss track through the avdd well ring of trim_cap
+====================================================
+
+The decoder's NMOS row of trim_cap is shifted by 0.94 um against its
+PMOS row so that no stubs clash, and the first draw ran its avss track
+through the metal1 on the right side of the avdd well ring, which shorted
+avdd to avss. The right side of every well ring is now placed beyond the
+end of any track of another net.
+
+28 MIM plates too close together
+================================
+
+The first trim_array had the plates 1.0 um from each other's metal3,
+against the 1.34 um of rule capm.11. The gap between plates is now
+1.4 um. Landing pads on the plate risers also left metal3 notches
+0.275 um from the plate edge (met3.2 and met3.3d), so the risers are as
+wide as the via2 pad and tracks stay at least 1 um from plate edges.
+
+29 A shared channel changed cmfb
+================================
+
+The first version of the shared channel (a row with no nets above shares
+the channel below the row before it) dropped duplicate track entries,
+and with them the zero-length trunk that joins cmfb's capacitor to its
+nz2 track. A shared track is now counted once when it is entered, and
+cmfb draws as before.
+
+30 Clock lines beside one output of out_switch
+==============================================
+
+In the first out_switch the track line ran beside outp only (0.61 fF
+against 0.13 fF to outn) and the sample pin sat next to outp (0.42 fF),
+so the hold edge would kick the two held outputs unequally. The clock
+inverter moved into the driver rows and the pins were reordered to
+mirror each other. hold now couples 0.84 fF to outp and 0.53 fF to outn,
+and track 0.20 and 0.13 fF, about 0.4 mV of differential step at the
+hold edge by estimate (extraction of out_switch).
+
+31 Metal4 over the MIM plates counted twice
+===========================================
+
+The extracted trim_array carries a coupling from every increment's
+bottom plate to top of about 90 aF/um2 of plate (66.6 fF on the 27 um
+plate of XC1), beside the MIM device itself. Magic counts the overlap of
+the top plate's metal4 with the metal3 bottom plate, although the capm
+plate between them should shield it. The extracted bank is therefore
+8.3 % above the schematic at code 000 and 4.9 % above at code 111 at tt
+(bank bench, trim_cap sign-off against ``signoff sim --schematic``), against the 0.5 to 1 % that the plate
+edges and wiring were expected to add. The steps stay within 0.14 % of
+1.18, and the trim search absorbs the offset. The layout keeps the kit's
+plate with metal4 over the whole top plate, and every figure of the
+filter carries the extra capacitance.
+
+32 Held output moved by the clock in power-down
+===============================================
+
+With out_switch and out_buffer extracted, the held output moved by 0.29
+to 0.43 LSB over the 100 us after ena fell, against 0.05 LSB with their
+schematics (off_hold_drift, sign-off). With ena low the followers are
+off and fp and fn float, while sample keeps toggling the first gate of
+the clock driver. The extracted wiring couples sample to fp (0.48 fF)
+and to outp, and fp to outp across the open switch (3.7 fF), so the
+held differential voltage reads 0.27 mV lower in every low phase of
+sample than in its high phases, and ena's own edge adds 0.13 mV (off
+bench at ff_hot, extracted, waveforms of fp, fn and the held output).
+Two other pin orders of out_switch were tried in the same bench. With
+fp next to sample, fp swung by 0.19 V and the drift read 0.44 LSB. With
+fp outermost, fp swung by 0.07 V and the drift still read 0.43 LSB,
+because the coupling of sample to outp remained. The row holds with
+0.07 LSB to spare at ff_hot, and the layout keeps its first pin order,
+with each input pin and a supply pin between its output pin and the
+clock pins.

@@ -87,9 +87,17 @@ def logical_lines(text):
 
 
 def read_cells(text):
-    """Transistors of every subcircuit, by cell name, all in lower case."""
+    """Transistors of every subcircuit, by cell name, all in lower case.
+
+    A child cell with a file of its own (out_switch, trim_array) comes
+    twice while its parent is simulated from the schematic: once under
+    the parent and once as a listed cell. ngspice keeps the first
+    definition, so a repeat with the same transistors is dropped; a
+    repeat that differs is an error.
+    """
     lines = logical_lines(text)
     cells = {}
+    repeats = {}
     current = None
     for line in lines:
         tokens = line.lower().split()
@@ -100,8 +108,9 @@ def read_cells(text):
                                    f"{current}")
             current = tokens[1]
             if current in cells:
-                raise MeasureError(f"subcircuit {current} defined twice")
-            cells[current] = []
+                repeats.setdefault(current, []).append([])
+            else:
+                cells[current] = []
         elif keyword == ".ends":
             if current is None:
                 raise MeasureError(".ends with no open subcircuit")
@@ -110,10 +119,16 @@ def read_cells(text):
             nodes = [token for token in tokens[1:] if "=" not in token]
             if len(nodes) >= 5 and nodes[4] in FETS:
                 drain, gate, source, bulk, model = nodes[:5]
-                cells[current].append(
-                    Device(keyword, drain, gate, source, bulk, model))
+                found = (repeats[current][-1] if current in repeats
+                         else cells[current])
+                found.append(Device(keyword, drain, gate, source, bulk, model))
     if current is not None:
         raise MeasureError(f"subcircuit {current} is never closed")
+    for name, copies in repeats.items():
+        for copy in copies:
+            if copy != cells[name]:
+                raise MeasureError(f"subcircuit {name} defined twice, "
+                                   "with other transistors")
     return cells
 
 
@@ -349,17 +364,23 @@ def main(argv=None):
                               Path(args.bench).resolve(), found, args.case),
                          encoding="utf-8")
 
-    with open(log_path, "w", encoding="utf-8") as log:
+    # ngspice's notes on stderr are unbuffered and can split a margin line
+    # of the buffered stdout, so the two streams go to files of their own
+    errors_path = log_path.with_suffix(".err")
+    with open(log_path, "w", encoding="utf-8") as log, \
+            open(errors_path, "w", encoding="utf-8") as errors:
         try:
             status = subprocess.run(["ngspice", "-b", deck_path.name],
                                     cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
+                                    stderr=errors).returncode
         except OSError as error:
             raise MeasureError(f"cannot run ngspice ({error.strerror})") \
                 from None
-    output = log_path.read_text(encoding="utf-8", errors="replace")
+    output = (log_path.read_text(encoding="utf-8", errors="replace") + "\n"
+              + errors_path.read_text(encoding="utf-8", errors="replace"))
     if status != 0:
-        raise MeasureError(f"ngspice exited with {status}, see {log_path}")
+        raise MeasureError(f"ngspice exited with {status}, see {log_path} "
+                           f"and {errors_path}")
 
     roles = {f"{path}.{name}": role for path, name, _, role in found}
     margins = read_margins(output, labels, list(roles))

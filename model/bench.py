@@ -188,12 +188,15 @@ def simulate(folder, deck_name, text):
     """Run ngspice on a deck in folder; (log text, CPU seconds)."""
     deck = folder / deck_name
     log = deck.with_suffix(".log")
+    errors = deck.with_suffix(".err")
     deck.write_text(text, encoding="utf-8")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w", encoding="utf-8") as handle:
+    # stderr apart, so that its unbuffered notes cannot split a stdout line
+    with open(log, "w", encoding="utf-8") as handle, \
+            open(errors, "w", encoding="utf-8") as error_handle:
         try:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                    stdout=handle, stderr=subprocess.STDOUT,
+                                    stdout=handle, stderr=error_handle,
                                     stdin=subprocess.DEVNULL).returncode
         except OSError as error:
             raise MeasureError(f"cannot run ngspice ({error.strerror})") \
@@ -201,9 +204,11 @@ def simulate(folder, deck_name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime
                                                  - before.ru_stime)
-    output = log.read_text(encoding="utf-8", errors="replace")
+    output = (log.read_text(encoding="utf-8", errors="replace") + "\n"
+              + errors.read_text(encoding="utf-8", errors="replace"))
     if status != 0:
-        raise MeasureError(f"ngspice exited with {status}, see {log}")
+        raise MeasureError(f"ngspice exited with {status}, see {log} "
+                           f"and {errors}")
     return output, cpu
 
 

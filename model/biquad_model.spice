@@ -28,13 +28,13 @@ Xc2n n2n trim0 trim1 trim2 avdd avss bank_model
 Nbuf n2p n2n fp fn vcm follower_model
 Xsw  fp fn sample ena outp outn avdd avss out_switch
 
-* wire load estimates, those of integ1, integ2 and the top cell
+* wire load estimates of integ1, integ2 and the top cell, whose wiring
+* between leaves is not drawn; the leaves' own loads come from their
+* extracted layouts in the transistor chain
 Cwn1p n1p avss 100f
 Cwn1n n1n avss 100f
 Cwn2p n2p avss 90f
 Cwn2n n2n avss 90f
-Cwfp  fp  avss 15f
-Cwfn  fn  avss 15f
 
 .ends
 
@@ -46,5 +46,4 @@ Cwfn  fn  avss 15f
 .subckt bank_model top t0 t1 t2 avdd avss
 Xarray top s1 s2 s3 s4 s5 s6 s7 avss trim_array
 Ndec   s1 s2 s3 s4 s5 s6 s7 t0 t1 t2 avdd avss bank_model_decoder
-Cwtop  top avss 30f
 .ends

@@ -227,12 +227,36 @@ def test_worst_fails_on_tie_empty_or_nan():
 # run folders
 # ---------------------------------------------------------------------
 
-def make_run(folder, bench, corner, files):
+def make_run(folder, bench, corner, files, drawn=("gm_cell", "trim_cap"),
+             plain=()):
     directory = folder / "spec" / bench / corner
     directory.mkdir(parents=True)
     for name, text in files.items():
         (directory / name).write_text(text)
+    netlists = folder / "netlists"
+    netlists.mkdir(exist_ok=True)
+    for cell in drawn:
+        (netlists / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    for cell in plain:
+        (netlists / f"{cell}.schematic.spice").write_text(
+            f".subckt {cell}\n.ends\n")
     return directory
+
+
+def test_cells_of_a_run(tmp_path):
+    make_run(tmp_path / "all", "noise_devices", "tt", {})
+    assert bench_runs.core(tmp_path / "all") == \
+        "every cell of the run extracted from its layout (capacitance only)"
+    make_run(tmp_path / "mixed", "noise_devices", "tt", {},
+             drawn=("gm_cell",), plain=("cm_ref", "trim_cap"))
+    assert bench_runs.core(tmp_path / "mixed") == \
+        "gm_cell extracted, cm_ref, trim_cap schematic"
+    make_run(tmp_path / "none", "noise_devices", "tt", {}, drawn=(),
+             plain=("gm_cell",))
+    assert bench_runs.core(tmp_path / "none", short=True) == \
+        "every cell schematic"
+    with pytest.raises(MeasureError, match="no netlists"):
+        bench_runs.core(tmp_path / "missing")
 
 
 def test_corner_and_at_values_from_the_folder(tmp_path):
@@ -385,7 +409,7 @@ def test_mim_area_of_the_bank():
     assert mim_capacitance(44.67, 44.67) == pytest.approx(4.02e-12, rel=1e-3)
     with pytest.raises(MeasureError):
         mim_capacitance(0, 10)
-    plates = bank_plates((ROOT / "cells" / "trim_cap.spice").read_text())
+    plates = bank_plates((ROOT / "cells" / "trim_array.spice").read_text())
     assert len(plates) == 8
     assert sum(w * l for _, w, l in plates) == pytest.approx(12878, abs=1)
     with pytest.raises(MeasureError, match="no MIM"):

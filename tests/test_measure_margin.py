@@ -112,6 +112,27 @@ def test_buffer_schematic():
     assert not {"xsnp", "xspp", "xin1", "xip2"} & set(names)
 
 
+def test_child_defined_on_its_own():
+    # out_buffer's schematic brings out_switch along, and the listed
+    # out_switch comes again from its own file: one cell, kept once.
+    parent = (CELLS / "out_buffer.spice").read_text()
+    child = (CELLS / "out_switch.spice").read_text()
+    cells = read_cells(parent + child + child)
+    assert len(cells["out_switch"]) == 10
+    assert len(cells["out_buffer"]) == 4
+    assert read_cells(child)["out_switch"] == cells["out_switch"]
+
+
+def test_child_defined_twice_differently_fails():
+    child = (CELLS / "out_switch.spice").read_text()
+    changed = child.replace("XSNp fp track outp", "XSNp fp hold outp")
+    assert changed != child
+    with pytest.raises(MeasureError, match="out_switch defined twice"):
+        read_cells(child + changed)
+    with pytest.raises(MeasureError, match="out_switch defined twice"):
+        read_cells(changed + child)
+
+
 def test_extracted_names():
     cells = read_cells(EXTRACTED)
     assert len(cells["gm_cell"]) == 19
@@ -170,7 +191,7 @@ def test_garbled_netlist_fails():
     with pytest.raises(MeasureError, match="continuation"):
         read_cells("+ w=1\n")
     with pytest.raises(MeasureError, match="twice"):
-        read_cells(EXTRACTED + EXTRACTED)
+        read_cells(EXTRACTED + EXTRACTED.replace("X1 avdd inn", "X1 avdd inp"))
 
 
 # ---------------------------------------------------------------------
@@ -225,6 +246,26 @@ def test_garbled_log_fails(mangle, message):
               ("200k", DEVICES[0]): "0.21", ("200k", DEVICES[1]): "0.05"}
     with pytest.raises(MeasureError, match=message):
         read_margins(mangle(log(values)), CASES, DEVICES)
+
+
+def test_split_line_fails():
+    # an unbuffered note of the simulator inside a buffered margin line
+    values = {("50k", DEVICES[0]): "0.30", ("50k", DEVICES[1]): "0.20",
+              ("200k", DEVICES[0]): "0.21", ("200k", DEVICES[1]): "0.05"}
+    text = log(values).replace(
+        f"margin 50k {DEVICES[1]}",
+        f"marNote: Starting dynamic gmin stepping\ngin 50k {DEVICES[1]}")
+    with pytest.raises(MeasureError, match="not read"):
+        read_margins(text, CASES, DEVICES)
+
+
+def test_error_after_the_margins_fails():
+    # stderr is read after stdout, so its error lines still count
+    values = {("50k", DEVICES[0]): "0.30", ("50k", DEVICES[1]): "0.20",
+              ("200k", DEVICES[0]): "0.21", ("200k", DEVICES[1]): "0.05"}
+    text = log(values) + "\nError: no such vector vds\n"
+    with pytest.raises(MeasureError, match="simulator line"):
+        read_margins(text, CASES, DEVICES)
 
 
 def test_control_order():

@@ -1,0 +1,11 @@
+* ---------------------------------------------------------------------
+* linearity_gm_damp.sp  gm_damp deviation from linearity, +/-0.4 V
+* ---------------------------------------------------------------------
+
+.include ../cells/cm_ref.spice
+.include ../cells/gm_damp.spice
+.include linearity_sweep.spice
+
+Xdut inp inn outp outn vbp vbp avdd avdd 0 gm_damp
+
+.end

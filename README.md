@@ -53,21 +53,22 @@ down from avdd.
 
 The datasheet (doc/datasheet.rst) is the user's document, with the
 electrical characteristics over the corners, the trim table, the main
-curves and every unmet figure. The figures below come from `signoff run
-signoff/clarion_biquad.toml` on the final tree of 2026-12-25, outside CI
-on 8 cores (12 min 51 s), which ended SIGNOFF OPEN with bias_startup, out
-of reach, as its only open row and the three planted faults caught. The
-CI run on a clean clone with an empty HOME (`.ci/run`, 10 min 59 s in all
-on 8 cores) gave the same figures, and gm_cell and cmfb ended SIGNOFF
-PASS there with the layout fault caught. gm_cell and cmfb are simulated from their extracted
-layouts (capacitance only), and the other cells from their schematics
-with junction areas and estimated wire loads, so every row below comes
-from the extracted core except model_thd_error and model_gm_cell, which
-come from the model bench: it fits the behavioural model from block
-sweeps of the same cells at the same corner and compares it with the
-transistors. The supply current is specified at typical only, and the
-alias rejection is judged at typical because the untrimmed corners move
-the cut-off.
+curves, the layouts and every unmet figure. The figures below come from
+`signoff run signoff/clarion_biquad.toml` on the final tree of
+2026-12-25, outside CI on 8 cores (its spec and faults checks took
+14 min 23 s, with the datasheet's curve runs beside it), which ended SIGNOFF OPEN with bias_startup, out of
+reach, as its only open row and the three planted faults of the filter
+caught. The CI run on a clean clone with an empty HOME (`.ci/run`,
+17 min 54 s on 8 cores) gave the same figures, and every leaf
+configuration ended SIGNOFF PASS there, with the planted layout faults
+of gm_cell and gm_damp caught. Every leaf is simulated from its extracted layout (capacitance
+only), and only the wiring between leaves keeps its estimated loads, so
+every row below comes from the extracted core except model_thd_error and
+model_gm_cell, which come from the model bench: it fits the behavioural
+model from block sweeps of the same cells at the same corner and compares
+it with the transistors. The supply current is specified at typical only,
+and the alias rejection is judged at typical because the untrimmed
+corners move the cut-off.
 
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
 capacitors high), ff_hot (3.6 V, 85 C, low) and ff_high_rc, the project's
@@ -77,34 +78,34 @@ specification and the project's own rows are listed in the next table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_high_rc | Status |
 |---|---|---|---|---|---|---|
-| thd (dBc) | at most -40 | -65.0 | -60.5 | -68.0 | -62.7 | met |
-| thd_mismatch (dBc) | at most -40 | -65.8 to -64.3, 10 samples | | | | met |
+| thd (dBc) | at most -40 | -65.0 | -60.3 | -68.8 | -62.5 | met |
+| thd_mismatch (dBc) | at most -40 | -65.0 to -63.8, 10 samples | | | | met |
 | deviation (%) | at most 2.0 | 0.19 | 0.33 | 0.12 | 0.20 | met |
-| f3db_untrimmed (kHz) | 140 to 280 | 198.1 | 180.1 | 222.1 | 276.0 | met |
-| f3db_trimmed (kHz) | 180 to 220 | 198.1 | 214.4 | 187.0 | 195.2 | met |
-| noise (uVrms) | at most 150 | 104.1 | 88.8 | 116.1 | 66.2 | met |
-| cm_pm_int1 (deg) | at least 55 | 69.8 | 69.1 | 69.9 | 64.1 | met |
-| cm_pm_int2 (deg) | at least 55 | 71.4 | 70.6 | 71.7 | 65.0 | met |
-| supply_current (uA) | at most 350 | 345.7 | | | | met |
-| model_thd_error (dB) | at most 3 | 0.47 | 0.62 | 0.65 | 2.18 | met (locked at tt, a project row at the others) |
+| f3db_untrimmed (kHz) | 140 to 280 | 187.2 | 171.3 | 208.5 | 262.6 | met |
+| f3db_trimmed (kHz) | 180 to 220 | 187.2 | 203.1 | 208.5 | 186.9 | met |
+| noise (uVrms) | at most 150 | 101.4 | 86.6 | 121.1 | 65.0 | met |
+| cm_pm_int1 (deg) | at least 55 | 70.1 | 69.3 | 70.4 | 64.3 | met |
+| cm_pm_int2 (deg) | at least 55 | 70.5 | 69.7 | 70.6 | 64.2 | met |
+| supply_current (uA) | at most 350 | 345.8 | | | | met |
+| model_thd_error (dB) | at most 3 | 0.37 | 0.68 | 0.13 | 2.29 | met (locked at tt, a project row at the others) |
 | buffer_rout (kOhm) | at most 27 | 7.19 | 8.48 | 5.96 | 8.78 | met |
-| passband_gain (dB) | -1.0 to 1.0 | 0.01 | -0.16 | 0.01 | 0.06 | met |
-| alias_rejection (dB) | at least 20 | 25.8 | | | | met |
-| cm_loopgain_int1 (V/V) | at least 5 | 7832 | 14000 | 4371 | 8958 | met |
+| passband_gain (dB) | -1.0 to 1.0 | 0.01 | -0.16 | 0.02 | 0.05 | met |
+| alias_rejection (dB) | at least 20 | 26.8 | | | | met |
+| cm_loopgain_int1 (V/V) | at least 5 | 7783 | 13889 | 4349 | 8763 | met |
 | cm_loopgain_int2 (V/V) | at least 5 | 5.7e5 | 3.4e5 | 2.8e5 | 8.1e5 | met |
-| ref_loop_pm (deg) | at least 45 | 89.5 | 89.5 | 89.4 | 89.6 | met |
-| bias_startup (us) | at most 20 | 32.5 | 42.6 | 30.2 | 31.8 | missed, out of reach after four recorded attempts |
+| ref_loop_pm (deg) | at least 45 | 89.0 | 89.0 | 89.0 | 88.7 | met |
+| bias_startup (us) | at most 20 | 32.5 | 42.6 | 30.1 | 31.8 | missed, out of reach after four recorded attempts |
 | thd_stretch (dBc) | at most -50 | -65.0 | | | | met (stretch) |
-| offset_sigma (mV) | at most 5 | 6.49, sigma of 30 samples | | | | missed (stretch) |
-| startup_inputs_high (us) | at most 20 | 1.63 | 1.72 | 1.51 | 6.05 | met |
-| startup_full_scale (us) | at most 20 | 0.80 | 3.48 | 0.64 | 3.37 | met |
-| sat_margin (V) | at least 0.1 | 0.489 | 0.472 | 0.468 | 0.126 | met |
+| offset_sigma (mV) | at most 5 | 7.65, sigma of 30 samples | | | | missed (stretch) |
+| startup_inputs_high (us) | at most 20 | 1.66 | 1.75 | 1.53 | 7.35 | met |
+| startup_full_scale (us) | at most 20 | 0.80 | 3.67 | 0.64 | 3.57 | met |
+| sat_margin (V) | at least 0.1 | 0.493 | 0.471 | 0.471 | 0.125 | met |
 | model_gm_cell (uS) | 9.9 to 31.4 | 16.22 | 16.80 | 16.16 | 25.08 | met |
-| off_current (nA) | at most 1000 | 1.18 | 0.83 | 10.9 | 1.07 | met |
-| off_hold_drift (LSB) | at most 0.5 | 0.051 | 0.045 | 0.058 | 0.046 | met |
-| wake_up (us) | at most 20 | 10.4 | 13.4 | 7.4 | 12.4 | met (goal 10 us) |
-| wake_toggle (us) | at most 20 | 10.4 | 12.4 | 8.4 | 11.4 | met |
-| SNDR at 0.8 Vppd, estimate (dB) | | 63.0 | 60.1 | 64.1 | 63.6 | no row; model distortion with .noise to 100 MHz, `make sweeps` |
+| off_current (nA) | at most 1000 | 1.24 | 0.83 | 11.2 | 1.20 | met |
+| off_hold_drift (LSB) | at most 0.5 | 0.355 | 0.292 | 0.432 | 0.334 | met |
+| wake_up (us) | at most 20 | 10.4 | 13.4 | 8.4 | 12.4 | met (goal 10 us) |
+| wake_toggle (us) | at most 20 | 10.4 | 13.4 | 8.4 | 12.4 | met |
+| SNDR at 0.8 Vppd, estimate (dB) | | 63.0 | 60.3 | 64.1 | 63.7 | no row; model distortion with .noise to 100 MHz, `make sweeps` |
 
 The project's rows at the crossings of the supply and temperature ranges
 are listed in the next table, from the same run. ss and ff name the
@@ -112,24 +113,25 @@ transistors, with the passives of ss_cold and ff_hot.
 
 | Row | Limit | ss, 3.0 V, 85 C | ff, 3.0 V, 85 C | ff, 3.6 V, -40 C | Status |
 |---|---|---|---|---|---|
-| noise_hot_low (uVrms) | at most 150 | 141.8 | 145.8 | | met |
-| f3db_trimmed_hot_low (kHz) | 180 to 220 | 200.0 | 198.6 | | met |
-| sat_margin_hot_low (V) | at least 0.1 | 0.322 | 0.250 | | met |
-| startup_quick_hot_low (us) | at most 20 | 2.14 | 1.34 | | met |
-| f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 208.2 | met |
+| noise_hot_low (uVrms) | at most 150 | 137.5 | 141.1 | | met |
+| f3db_trimmed_hot_low (kHz) | 180 to 220 | 187.3 | 185.3 | | met |
+| sat_margin_hot_low (V) | at least 0.1 | 0.320 | 0.251 | | met |
+| startup_quick_hot_low (us) | at most 20 | 2.43 | 1.44 | | met |
+| f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 197.6 | met |
 | sat_margin_cold_high (V) | at least 0.1 | | | 0.439 | met |
 | deviation_cold_high (%) | at most 2.0 | | | 0.17 | met |
-| thd_cold_high (dBc) | at most -40 | | | -66.5 | met |
-| startup_quick_cold_high (us) | at most 20 | | | 1.54 | met |
+| thd_cold_high (dBc) | at most -40 | | | -66.3 | met |
+| startup_quick_cold_high (us) | at most 20 | | | 1.56 | met |
 
 The off-current and wake-up benches also ran at all eight crossings in
-`make crossings` (crossing record): the off current is 0.88 to 9.23 nA
-and the wake-up 7.4 to 12.4 us there, with every input level and the
-toggle run inside their rows' limits.
+`make crossings` (crossing record, every leaf extracted): the off current
+is 0.89 to 9.38 nA, the held output moves by 0.30 to 0.42 LSB and the
+wake-up takes 7.4 to 12.4 us (13.4 us after a toggle) there, with every
+input level and the toggle run inside their rows' limits.
 
 The cell benches give the figures that no row judges, listed in the next
 table. They come from `signoff sim` runs of the cell, cell_margin and
-refloop benches on the same tree, with gm_cell extracted.
+refloop benches on the same tree, with every cell extracted.
 
 | Figure | tt | ss_cold | ff_hot | ff_high_rc |
 |---|---|---|---|---|
@@ -151,19 +153,23 @@ clocked switching is not simulated, because ngspice has no periodic noise
 analysis, so the noise row is the continuous-time path into the SAR
 capacitors with the switch in track.
 
-gm_cell and cmfb are drawn by `layout/draw.tcl` with Magic's device
-generators. Both pass DRC in the kit's KLayout deck and in Magic's full
-rules and match their schematics in LVS, in `signoff run` of
-signoff/gm_cell.toml and signoff/cmfb.toml. gm_cell is 102.6 um by
-210.1 um and cmfb 89.1 um by 120.3 um (bounding boxes of the GDS files in
-build/layout), with the input pair in a two-by-two common-centroid array
-with dummies, the mirror diodes and sinks interdigitated, and a guard
-ring. Their enable devices sit at the ends of existing rows, so the
-array, the dummies and the ring are those of the step before.
+Every leaf is drawn by `layout/draw.tcl` with Magic's device
+generators, one set of tables per leaf read by one drawing procedure,
+with the matching that each needs (common-centroid input pairs,
+interdigitated mirrors and attenuators, dummies, a guard ring, the
+divider of cm_ref between resistor dummies, the buffer and its switches
+mirrored about one axis). out_switch and trim_array are cells of their
+own, placed as children in out_buffer and trim_cap. Every leaf ends
+SIGNOFF PASS in its own configuration (signoff/LEAF.toml): DRC in the
+kit's KLayout deck and in Magic's full rules, LVS, extraction and the
+leaf's own row on the extracted cell. The leaves placed in the filter
+cover 0.343 mm2, of which the four capacitor banks take 57 %; the wiring
+between leaves is not drawn (datasheet, section 10). The bank and the
+transconductor are shown below.
+
+![trim_cap layout](doc/trim_cap_layout.png)
 
 ![gm_cell layout](doc/gm_cell_layout.png)
-
-![cmfb layout](doc/cmfb_layout.png)
 
 The design of the second step (native mirror, k = 0.8, the reference at
 5/11 of avdd) is described in the design note, the crossing runs in the
@@ -176,11 +182,12 @@ locked limits carry as out of reach after four recorded attempts
 (doc/attempts, remade by `make attempts`), and ss transistors with low
 passives at 3.0 V and 85 C, where the noise is above 150 uVrms.
 
-With ena low the filter draws 0.83 to 10.9 nA at the corners and keeps
-the charge on the SAR capacitors within 0.06 LSB, and it wakes up in
-7.4 to 13.4 us (datasheet, section 8). `signoff run --release` (9 min
-33 s on 8 cores outside CI) reports bias_startup as unmet and recorded as
-out of reach, holds nothing else open, and ends SIGNOFF OPEN.
+With ena low the filter draws 0.83 to 11.2 nA at the corners and keeps
+the charge on the SAR capacitors within 0.43 LSB, and it wakes up in
+8.4 to 13.4 us (datasheet, section 8). `signoff run --release` on the same tree (21 min 6 s on
+8 cores outside CI, beside the model's sweeps) reports bias_startup as
+unmet and recorded as out of reach, holds nothing else open, and ends
+SIGNOFF OPEN.
 The behavioural model is described in the datasheet, section 9.
 
 ## 3 Set-up
@@ -203,13 +210,14 @@ noise models are run by:
     python3 -m pip install pytest matplotlib && make test
 
 Every target that simulates has what it reads as a prerequisite: `make
-layout` draws gm_cell and cmfb into build/layout, and `make model`
+layout` draws every leaf into build/layout, and `make model`
 compiles the Verilog-A modules of the behavioural model into
 build/model. `make BENCH CORNER=ss_cold` runs one testbench at one
 corner, `make model_bench CORNER=ff_hot` the model bench, `make tables`
 regenerates the gm/ID tables, `make signoff` runs the whole sign-off, and
 `make -j 8 crossings` runs each block's shortest bench and the model
-bench at every crossing (about 10 minutes on 8 cores, not part of CI).
+bench at every crossing (4738 s of CPU, 22 minutes with -j 4 beside
+other runs, not part of CI).
 `make curves` and `make sweeps` regenerate the datasheet's curves and
 tables from the transistors and from the model, and `make attempts`
 remakes the start-up records of the reference attempts from their
@@ -221,12 +229,12 @@ The design files are arranged as shown in the next table.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, and the two integrators and the top cell |
+| cells/ | one SPICE subcircuit per leaf (out_switch and trim_array included), and the two integrators and the top cell |
 | benches/ | one ngspice testbench per row, the chain fixtures and the trim search |
 | measure/ | Python measurements that a deck cannot make (held-sample tones, loop margin, settling) |
 | model/ | the Verilog-A modules of the behavioural model, its filter netlist, the fit and the model bench |
 | tables/ | gm/ID tables, generated by tools/gmid_tables.py |
-| layout/ | the Magic script that draws gm_cell and cmfb, and the picture script |
+| layout/ | the Magic script that draws every leaf, and the picture script |
 | crossings/ | the configuration of the passives crossing that CI does not run |
 | curves/ | generators of the datasheet's curves and tables from the transistors |
 | sweeps/ | the model's long sweeps (THD against amplitude and frequency, spectrum, SNDR) |
