@@ -12,7 +12,9 @@ can be used in place of numbers.
 """
 
 import math
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -161,6 +163,35 @@ def check_scale(scale, path, what="scale"):
 
 def print_figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def run_ngspice(deck):
+    """Run ngspice in batch on deck in its own folder; return its output.
+
+    stdout goes to DECK.log and stderr to DECK.err: ngspice's notes on
+    stderr are unbuffered and can split a line of the buffered stdout.
+    The output is the log followed by the notes. An exit status other
+    than zero is an error.
+    """
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    errors = deck.with_suffix(".err")
+    with open(log, "w", encoding="utf-8") as log_handle, \
+            open(errors, "w", encoding="utf-8") as error_handle:
+        try:
+            status = subprocess.run(["ngspice", "-b", deck.name],
+                                    cwd=deck.parent, stdout=log_handle,
+                                    stderr=error_handle,
+                                    stdin=subprocess.DEVNULL).returncode
+        except OSError as error:
+            raise MeasureError(f"cannot run ngspice ({error.strerror})") \
+                from None
+    output = (log.read_text(encoding="utf-8", errors="replace") + "\n"
+              + errors.read_text(encoding="utf-8", errors="replace"))
+    if status != 0:
+        raise MeasureError(f"ngspice exited with {status}, see {log} "
+                           f"and {errors}")
+    return output
 
 
 def run(main, program, argv=None):

@@ -14,11 +14,10 @@ need no labels.
 
 import argparse
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from measure import MeasureError, print_figure, run
+from measure import MeasureError, print_figure, run, run_ngspice
 
 NVT  = "sky130_fd_pr__nfet_05v0_nvt"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -358,29 +357,11 @@ def main(argv=None):
     folder = Path(args.dir)
     stem = Path(args.bench).stem
     deck_path = folder / f"{stem}.sp"
-    log_path = folder / f"{stem}.log"
     deck_path.write_text(deck(f"{stem}: least saturation margin",
                               Path(args.header).resolve(), netlist.resolve(),
                               Path(args.bench).resolve(), found, args.case),
                          encoding="utf-8")
-
-    # ngspice's notes on stderr are unbuffered and can split a margin line
-    # of the buffered stdout, so the two streams go to files of their own
-    errors_path = log_path.with_suffix(".err")
-    with open(log_path, "w", encoding="utf-8") as log, \
-            open(errors_path, "w", encoding="utf-8") as errors:
-        try:
-            status = subprocess.run(["ngspice", "-b", deck_path.name],
-                                    cwd=folder, stdout=log,
-                                    stderr=errors).returncode
-        except OSError as error:
-            raise MeasureError(f"cannot run ngspice ({error.strerror})") \
-                from None
-    output = (log_path.read_text(encoding="utf-8", errors="replace") + "\n"
-              + errors_path.read_text(encoding="utf-8", errors="replace"))
-    if status != 0:
-        raise MeasureError(f"ngspice exited with {status}, see {log_path} "
-                           f"and {errors_path}")
+    output = run_ngspice(deck_path)
 
     roles = {f"{path}.{name}": role for path, name, _, role in found}
     margins = read_margins(output, labels, list(roles))

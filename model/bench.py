@@ -14,12 +14,11 @@ the filter between the driver and the SAR load.
 import argparse
 import re
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, print_figure, read_wrdata, run
+from measure import MeasureError, print_figure, read_wrdata, run, run_ngspice
 from measure.margin import classify, read_cells, vector
 from measure.sampled import take_samples, thd_db
 from model import fit
@@ -187,28 +186,12 @@ def thd_deck(title, header, netlist, fixture, cards=(), osdi=()):
 def simulate(folder, deck_name, text):
     """Run ngspice on a deck in folder; (log text, CPU seconds)."""
     deck = folder / deck_name
-    log = deck.with_suffix(".log")
-    errors = deck.with_suffix(".err")
     deck.write_text(text, encoding="utf-8")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # stderr apart, so that its unbuffered notes cannot split a stdout line
-    with open(log, "w", encoding="utf-8") as handle, \
-            open(errors, "w", encoding="utf-8") as error_handle:
-        try:
-            status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                    stdout=handle, stderr=error_handle,
-                                    stdin=subprocess.DEVNULL).returncode
-        except OSError as error:
-            raise MeasureError(f"cannot run ngspice ({error.strerror})") \
-                from None
+    output = run_ngspice(deck)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime
                                                  - before.ru_stime)
-    output = (log.read_text(encoding="utf-8", errors="replace") + "\n"
-              + errors.read_text(encoding="utf-8", errors="replace"))
-    if status != 0:
-        raise MeasureError(f"ngspice exited with {status}, see {log} "
-                           f"and {errors}")
     return output, cpu
 
 
