@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------
 * cmloop.sp  common-mode loop gain and margin of both integrators
 * ---------------------------------------------------------------------
-* Each cmfb output is broken from the gates it drives, at trim code 000,
-* the smallest capacitance. Each loop is broken in turn while the other stays closed,
+* The trim search first picks the code, with both loops closed, and each
+* loop is then taken at that code. Each cmfb output is broken from the
+* gates it drives, one loop at a time while the other stays closed,
 * by Middlebrook's voltage and current injection, which keeps the gate
 * load of the sources and the output resistance of the cmfb:
 *   Tv = -v(cmo)/v(cmi), Ti = 1/i_load - 1, T = (Tv Ti - 1)/(Tv + Ti + 2)
@@ -11,17 +12,27 @@
 * right-half-plane pole of the crossed transconductors.
 
 .include filter_open.spice
+.include trim_search.spice
 
 .param v1=0 i1=0 v2=0 i2=0
+.param b2=0 b1=1 b0=1 asig=1
 
 Vdd  avdd   0 {vdd}
 Vsmp sample 0 {vdd}
 
-* driver at vcm, no signal
-XRsp vcm inp 0 sky130_fd_pr__res_high_po_1p41 l=7
-XRsn vcm inn 0 sky130_fd_pr__res_high_po_1p41 l=7
+* driver, common mode from vcm; the signal is on for the trim search alone
+Vsig sig 0 dc 0 ac {asig}
+Edp  drvp 0 vol='v(vcm) + 0.5*v(sig)'
+Edn  drvn 0 vol='v(vcm) - 0.5*v(sig)'
+XRsp drvp inp 0 sky130_fd_pr__res_high_po_1p41 l=7
+XRsn drvn inn 0 sky130_fd_pr__res_high_po_1p41 l=7
 
-Xdut inp inn outp outn vcm 0 0 0 sample avdd cmo1 cmi1 cmo2 cmi2 avdd avdd avdd 0 filter_open
+* static trim code at avdd level
+Et2 tr2 0 avdd 0 {b2}
+Et1 tr1 0 avdd 0 {b1}
+Et0 tr0 0 avdd 0 {b0}
+
+Xdut inp inn outp outn vcm tr0 tr1 tr2 sample avdd cmo1 cmi1 cmo2 cmi2 avdd avdd avdd 0 filter_open
 XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -35,6 +46,8 @@ Iinj2 0 cmo2 dc 0 ac {i2}
 
 .control
 set wr_singlescale
+echo "code = $&code"
+alterparam asig = 0
 
 * first integrator, voltage then current injection
 alterparam v1 = 1
