@@ -172,8 +172,7 @@ set cmfb_sizes {
 }
 set cmfb_resistor_sizes {
     XRA    res_high_po_0p35  67     2
-    XRZa   res_high_po_0p35  105    2
-    XRZb   res_high_po_0p35  105    2
+    XRZ    res_high_po_0p35  105    2
 }
 set cmfb_devices {
     XMTa   XMT   taila  vbn    avss
@@ -195,8 +194,10 @@ set cmfb_resistors {
     XRA2   XRA   sa2    taila
     XRB1   XRA   sb1    tailb
     XRB2   XRA   sb2    tailb
-    XRZa   XRZa  nx     nz1
-    XRZb   XRZb  nz1    nz2
+    XRZa   XRZ   nx     nz1
+    XRZb   XRZ   nz1    nz2
+    XRZc   XRZ   nz2    nz3
+    XRZd   XRZ   nz3    nz4
 }
 set cmfb_rows {
     {{XMP XMPo XMPx XMPy XMP XMUo}
@@ -205,13 +206,13 @@ set cmfb_rows {
      {nx ny enb} {outp outn vcm sa1 sb2 sa2 sb1 avss}}
     {{XMT XMTa XMNo XMTb XMT}
      {taila tailb vcmfb} {vbn avss}}
-    {{XRA1 XRA2 XRB1 XRB2 XRZa XRZb}
-     {sa1 sa2 sb1 sb2 taila tailb nx nz1 nz2} {}}
+    {{XRA1 XRA2 XRB1 XRB2 XRZa XRZb XRZc XRZd}
+     {sa1 sa2 sb1 sb2 taila tailb nx nz1 nz2 nz3 nz4} {}}
 }
 # MIM capacitor right of the rows, since it is in no row
 #   instance  w   l   top   bottom
 set cmfb_caps {
-    XCC    45  45  nz2   vcmfb
+    XCC    45  45  nz4   vcmfb
 }
 set cmfb_ports {outp outn vcm vcmfb vbn ena enb avdd avss}
 
