@@ -287,8 +287,11 @@ table with what was done about it.
      - Listed. The window for vcm leaves the input device current a 2.4:1
        spread over the crossings (the design note, section 3), the MIM
        corner adds 1.26:1, and the extracted banks are 4.9 to 8.3 % above
-       their schematic. The trim brings the three to 187.3, 194.3 and
-       197.6 kHz, and the locked row holds at every project corner.
+       their schematic. Typical transistors at 3.0 V, 85 C and at 3.6 V,
+       -40 C, which these runs do not hold, leave the window too. The
+       trim brings the three to 187.3, 194.3 and 197.6 kHz. The locked
+       row holds at the four corners of the sign-off, not over the whole
+       supply and temperature range.
    * - margin and startup, ff high rc
      - least saturation margin -0.007 V, and the node common modes in a
        limit cycle at code 000, in earlier sizings

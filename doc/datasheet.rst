@@ -23,7 +23,8 @@ PMOS drain current to the integrating node. The pair has no tail, so its
 error follows the alpha-power law of the input device. The distortion at
 full scale is -65.0 dBc at typical and -60.3 dBc at the worst corner,
 against the -40 dBc that the SAR needs. A 3-bit geometric capacitor trim
-brings the cut-off within 10 % of 200 kHz at every corner.
+brings the cut-off within 10 % of 200 kHz at every corner, with the code
+picked at the supply and temperature of use.
 
 Every figure in this datasheet names its source: the transistors with
 every leaf extracted from its layout (capacitance only) and estimated
@@ -84,7 +85,8 @@ The pins of the top cell clarion_biquad are listed in the next table.
    * - trim0, trim1, trim2
      - input
      - avdd logic
-     - static capacitor code, 011 nominal
+     - static capacitor code, picked at the supply and temperature of use
+       (011 nominal)
    * - sample
      - input
      - avdd logic
@@ -152,6 +154,10 @@ record).
      - 1
      -
      - MS/s
+
+The SAR capacitors must start each track phase at or below the output
+level (holding the last sample, or reset to avss), because the follower
+pulls its output down only with its sink current.
 
 The common-mode range is set by the gain, which falls 4 to 7 dB per volt
 of driver common mode (section 7.4). Above it the chain can settle in a
@@ -356,7 +362,10 @@ The trim search runs the whole chain at each of the eight codes and keeps
 the code whose -3 dB frequency lies closest to 200 kHz in log. The bank
 of each node is 8.27 pF x 1.18^code per side, so each code moves the
 cut-off by the same 18 %, less than the 1.22 ratio of the 180 to 220 kHz
-window. The picked code, its cut-off and those of its neighbours are
+window. The cut-off follows Gm, which moves with avdd and temperature,
+so a code holds the window only at the supply and temperature at which
+it was picked, and must be picked again when either moves. The picked
+code, its cut-off and those of its neighbours are
 listed in the next table for every corner and crossing, from bench codes
 of ``make curves`` on the extracted core (doc/trim_table.csv). The last
 two columns give how far Gm may still fall or rise before no code is left
@@ -465,9 +474,12 @@ in the window.
 Only ss transistors at 3.0 V and 85 C pick an end of the bank (code 000),
 with 3.9 % of Gm fall left. The untrimmed cut-off leaves 140 to 280 kHz
 there, at ss with low passives at 3.0 V and 85 C, and at ff, 3.6 V, -40 C
-(112.4, 138.9 and 327.5 kHz), because Gm spans 2.25:1 over the crossings
+(112.4, 138.9 and 327.5 kHz), and so do typical transistors at 3.0 V,
+85 C and at 3.6 V, -40 C, because Gm spans 2.25:1 over the crossings
 while the vcm window fixes the gate level of the input device (crossing
-record, section 7). The trim brings all three into the window. The table
+record, section 7). The trim brings all three crossings of the table
+into the window. The untrimmed row holds at the four corners of the
+sign-off, not over the whole supply and temperature range. The table
 reads the cut-off of each code by log-frequency interpolation, up to
 0.09 kHz below the figure of the trim bench's own search (sign-off and
 ``make crossings``), and picks the same code as that search at every
@@ -1516,8 +1528,10 @@ pending list, which CI prints.
        By a first-order estimate from the breakdown, 150 uVrms needs
        about 22 uA more in gm2, and the supply row leaves 4.2 uA.
    * - Untrimmed cut-off at ss, 3.0 V, 85 C, at ss with low passives,
-       3.0 V, 85 C and at ff, 3.6 V, -40 C (limit 140 to 280 kHz)
-     - 112.4, 139.0 and 327.6 kHz
+       3.0 V, 85 C and at ff, 3.6 V, -40 C, and with typical transistors
+       at 3.0 V, 85 C and at 3.6 V, -40 C (limit 140 to 280 kHz)
+     - 112.4, 139.0 and 327.6 kHz, and outside the window with typical
+       transistors
      - Gm spans 2.25:1 over the crossings because the vcm window fixes
        the gate level of the input device, and the extracted banks are
        4.9 to 8.3 % above their schematic (section 10). The trim brings

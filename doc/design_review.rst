@@ -728,3 +728,28 @@ failures, entry 32). off_hold_drift moved from 0.045 to 0.058 LSB with
 the schematic buffer to 0.29 to 0.43 LSB at the four corners, and 0.30
 to 0.42 LSB at the crossings (``make crossings``), against 0.5 LSB. The
 row holds, and no change was made.
+
+13 Review of the drawn filter
+=============================
+
+The filter with every leaf drawn was read again against its benches and
+documents. The cases found and what now covers them are listed in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 30 24
+
+   * - ID
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+   * - T1
+     - wrong figure
+     - Documents implied one trim code holds over supply and
+       temperature, omitted typical transistors' untrimmed misses, and
+       gave no starting level for the SAR capacitors.
+     - Datasheet sections 1, 3, 4, 6 and 11, README and pending list
+       corrected.
+     - datasheet

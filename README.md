@@ -38,7 +38,7 @@ The pins of the top cell clarion_biquad are listed in the next table.
 | avdd, avss | supply | 3.0 to 3.6 V | analog supply and ground |
 | inp, inn | input | vcm +/-0.2 V per side | differential input, 0.8 Vppd full scale |
 | vcm | output | 1.35 to 1.65 V | common-mode reference for the driver, gate loads only |
-| trim0, trim1, trim2 | input | avdd logic | capacitor code, 011 nominal |
+| trim0, trim1, trim2 | input | avdd logic | static capacitor code, picked at the supply and temperature of use (011 nominal) |
 | sample | input | avdd logic | 1 MS/s track clock, high = track |
 | ena | input | avdd logic | enable, high = on, low = power-down |
 | outp, outn | output | | to the SAR sampling capacitors, 2 pF per side |
@@ -180,7 +180,14 @@ The main ones are the start-up row, which the 1 ms supply ramp misses
 because the reference current follows avdd by design and which the
 locked limits carry as out of reach after four recorded attempts
 (doc/attempts, remade by `make attempts`), and ss transistors with low
-passives at 3.0 V and 85 C, where the noise is above 150 uVrms.
+passives at 3.0 V and 85 C, where the noise is above 150 uVrms. The
+untrimmed cut-off leaves its 140 to 280 kHz window at ss and at typical
+transistors at 3.0 V and 85 C, at ff and at typical transistors at 3.6 V
+and -40 C, and at ss with low passives at 3.0 V and 85 C. The locked
+row holds at the four corners of the sign-off, not over the supply and
+temperature range. The trim search brings the cut-off within 180 to
+220 kHz at every corner and crossing that the sign-off and the crossing
+runs hold, with the code picked at the supply and temperature of use.
 
 With ena low the filter draws 0.83 to 11.2 nA at the corners and keeps
 the charge on the SAR capacitors within 0.43 LSB, and it wakes up in
