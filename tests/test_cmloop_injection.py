@@ -61,3 +61,18 @@ def test_positive_feedback_reads_negative(tmp_path):
     result = run_case(tmp_path, text)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["t0"] == pytest.approx(-5.0, rel=0.01)
+
+
+def test_bench_breaks_the_loops_at_the_picked_code():
+    # the margin binds at the code the trim search picks, not at code 000
+    text = BENCH.read_text()
+    lines = [line.split() for line in text.splitlines()]
+    assert ".include trim_search.spice" in text
+    dut = next(words for words in lines if words and words[0] == "Xdut")
+    assert dut[6:9] == ["tr0", "tr1", "tr2"]
+    for bit in range(3):
+        assert ["Et%d" % bit, "tr%d" % bit, "0", "avdd", "0",
+                "{b%d}" % bit] in lines
+    control = text.split(".control", 1)[1]
+    assert control.index("alterparam asig = 0") < control.index(
+        "alterparam v1 = 1")
