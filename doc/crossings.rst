@@ -12,21 +12,21 @@ specification's ranges: ss and ff transistors at each supply and
 temperature pair that the locked corners leave out, and passives against
 transistors (ss transistors with low resistors and capacitors at 3.0 V
 and 85 C, ff transistors with high resistors and capacitors at 3.6 V and
--40 C). The runs are made by ``make crossings`` (here with -j 8), which is not part
+-40 C). The runs are made by ``make crossings`` (here with -j 6), which is not part
 of CI. The passives crossing of ss transistors is a corner of its own in
 crossings/passives.toml, and that of ff transistors (ff_high_rc) is a
 corner of the project's configuration.
 
-The figures below come from that run on the final tree of 2026-12-25,
+The figures below come from that run on the final tree of 2026-12-26,
 with every leaf drawn and extracted from its layout (capacitance only):
-128 runs of 16 benches at 8 crossings, 4738 s of CPU time with ``make
--j 4 crossings`` beside the runs of ``make curves`` and ``make sweeps``,
-no run failed to give its figures. The summary names the tree as dirty,
-because the documents and the curve generators were being edited while
-it ran; no cell, bench or layout changed. Sections 4 to 7 come from the
-runs of ``make curves`` on the same tree. ss and ff name the transistors;
-their passives are those of ss_cold (high) and ff_hot (low) except in the
-two passives crossings.
+128 runs of 16 benches at 8 crossings, 7131 s of CPU time with ``make
+-j 6 crossings`` beside a run of the model bench, no run failed to give
+its figures. The summary names commit 66b8b85, which differs from the
+final tree in its documents and tests only. The common-mode margins are
+taken at the code that each run's own trim search picks, as in the
+sign-off. Sections 4 to 7 come from the runs of ``make curves`` on the
+same tree. ss and ff name the transistors; their passives are those of
+ss_cold (high) and ff_hot (low) except in the two passives crossings.
 
 2 Figures
 =========
@@ -49,14 +49,14 @@ input.
      - ss low rc
      - ff high rc
    * - THD (dBc)
-     - -65.0
      - -65.5
-     - -69.6
-     - -61.7
-     - -65.1
-     - -66.3
-     - -65.7
-     - -62.5
+     - -66.0
+     - -69.9
+     - -61.8
+     - -65.2
+     - -66.5
+     - -65.9
+     - -63.9
    * - deviation (%)
      - 0.19
      - 0.20
@@ -93,24 +93,24 @@ input.
      - 70.9
      - 153.5
      - 65.0
-   * - cm_pm_int1 (deg)
-     - 72.5
-     - 66.9
+   * - cm_pm_int1 (deg, picked code)
      - 71.3
-     - 68.6
-     - 71.2
-     - 67.0
-     - 72.2
-     - 64.3
-   * - cm_pm_int2 (deg)
-     - 71.3
-     - 67.1
-     - 71.0
-     - 69.9
-     - 70.5
-     - 68.5
-     - 70.4
-     - 64.2
+     - 75.4
+     - 74.0
+     - 73.8
+     - 72.0
+     - 75.4
+     - 70.9
+     - 74.5
+   * - cm_pm_int2 (deg, picked code)
+     - 84.4
+     - 81.4
+     - 84.2
+     - 81.0
+     - 82.4
+     - 79.0
+     - 83.0
+     - 79.9
    * - cm_loopgain_int1
      - 6714
      - 11204
@@ -149,13 +149,13 @@ input.
      - 8.78
    * - sat_margin (V)
      - 0.320
-     - 0.276
-     - 0.521
+     - 0.277
+     - 0.522
      - 0.465
      - 0.251
-     - 0.439
+     - 0.437
      - 0.134
-     - 0.125
+     - 0.124
    * - start-up, 1 ms ramp (us)
      - 43.8
      - 33.4
@@ -166,14 +166,14 @@ input.
      - 44.2
      - 31.8
    * - start-up, other runs (us)
-     - 2.43
-     - 2.94
-     - 2.68
-     - 1.37
+     - 1.90
+     - 1.98
+     - 1.60
+     - 0.93
      - 1.44
-     - 1.56
+     - 1.42
      - 1.54
-     - 7.35
+     - 3.49
    * - supply current (uA)
      - 241.2
      - 463.2
@@ -220,14 +220,14 @@ input.
      - 1.51
      - 5.12
    * - off current (nA)
-     - 2.35
-     - 1.10
-     - 3.04
-     - 0.89
-     - 9.38
+     - 2.34
+     - 1.09
+     - 3.03
+     - 0.88
+     - 9.37
      - 1.20
      - 2.35
-     - 1.20
+     - 1.19
    * - held drift, ena low (LSB)
      - 0.297
      - 0.315
@@ -238,23 +238,23 @@ input.
      - 0.375
      - 0.334
    * - wake-up (us)
-     - 11.4
-     - 11.4
-     - 11.4
-     - 9.4
-     - 10.4
-     - 7.4
-     - 9.4
      - 12.4
+     - 10.4
+     - 9.4
+     - 7.4
+     - 8.4
+     - 6.4
+     - 9.4
+     - 11.4
    * - wake-up after a toggle (us)
-     - 13.4
-     - 11.4
-     - 11.4
+     - 12.4
      - 8.4
      - 10.4
      - 7.4
      - 9.4
-     - 12.4
+     - 6.4
+     - 9.4
+     - 11.4
 
 
 3 Outcome
@@ -273,7 +273,7 @@ table with what was done about it.
      - 31.1 to 44.5 us on the 1 ms ramp against 20 us
      - Listed. The reference current follows avdd by design, as at the
        locked corners (row bias_startup, out of reach after four recorded
-       attempts). Every other start-up run settles within 7.4 us.
+       attempts). Every other start-up run settles within 3.5 us.
    * - noise, ss low rc
      - 153.5 uVrms against 150 (code 001, 194 kHz)
      - Listed after three sizings (161.0, 156.2 and 160.2 uVrms on the
@@ -297,7 +297,7 @@ table with what was done about it.
        limit cycle at code 000, in earlier sizings
      - Mended and kept as the corner ff_high_rc: the mirror drops were
        cut to 0.9, the source drops to 0.87 and the bias unit raised to
-       6.7 uA. Margin 0.125 V, start-up 7.3 us.
+       6.7 uA. Margin 0.124 V, start-up 3.5 us.
    * - margin and refloop, hot and low supply, earlier reference
      - vcm 1.706 V, deviation 9.05 %, replica loop dead at 3.6 V, -40 C
      - Mended (design failures, entries 6 and 7): vcm now 1.358 to
@@ -309,7 +309,7 @@ so these figures are reported and judge nothing. The mirror pole of one
 extracted gm_cell falls to 3.92 MHz at ss, 3.0 V, 85 C against the plan's
 4 MHz, and the cut-off moves with it, which the trim absorbs (187.3 kHz
 there, at code 000). The off current stays below 10 nA and the wake-up
-within 12.4 us (13.4 us after a toggle) at every crossing, and the held output moves by 0.30 to
+within 12.4 us (also after a toggle) at every crossing, and the held output moves by 0.30 to
 0.42 LSB in power-down against 0.5 LSB (list of design failures, entry
 32), so the power-down rows hold there as at the corners.
 
@@ -553,21 +553,21 @@ the offsets run. The edges are interpolated between the 50 mV steps.
      - -0.23 to +0.18
      - 1.27 to 1.68
      - -0.3 -0.2 -0.1 0 0.1 0.2 0.3
-     - -62.9
+     - -63.2
    * - ss_cold, 3.0 V, -40 C
      - 1.361
      - -0.17
      - -0.20 to +0.11
      - 1.16 to 1.48
      - -0.3 -0.2 0 0.2
-     - -57.5
+     - -58.1
    * - ff_hot, 3.6 V, 85 C
      - 1.632
      - -0.01
      - -0.29 to +0.23
      - 1.34 to 1.86
      - -0.3 0 0.3
-     - -67.0
+     - -67.1
    * - ff_high_rc, 3.6 V, -40 C
      - 1.635
      - 0.04
@@ -588,7 +588,7 @@ the offsets run. The edges are interpolated between the 50 mV steps.
      - -0.21 to +0.16
      - 1.14 to 1.51
      - -0.3 0 0.3
-     - -63.1
+     - -63.2
    * - ff, 3.6 V, -40 C
      - 1.634
      - 0.03
@@ -602,8 +602,8 @@ from vcm - 0.20 V to vcm + 0.11 V, both ends set by ss_cold, where the gain
 at vcm is already -0.17 dB. THD stays below -40 dBc at every offset run,
 so the gain and not the distortion sets the range. At tt, ss_cold and
 ff_hot the THD rises as the input common mode falls, and it is worst at
-ss_cold and -0.3 V (-57.5 dBc). At ff, 3.0 V, 85 C it is lowest at vcm
-(-65.1 dBc) and rises toward both ends of the sweep (-63.1 dBc at -0.3 V
+ss_cold and -0.3 V (-58.1 dBc). At ff, 3.0 V, 85 C it is lowest at vcm
+(-65.2 dBc) and rises toward both ends of the sweep (-63.2 dBc at -0.3 V
 and -63.5 dBc at +0.3 V). The THD of each run is listed in the next
 table, with the gain of the held samples at 50 kHz from the same record,
 which agrees with the .ac gain within 0.03 dB.
@@ -619,82 +619,82 @@ which agrees with the .ac gain within 0.03 dB.
    * - tt, 3.3 V, 27 C
      - -0.3
      - 011
-     - -62.9
+     - -63.2
      - 1.28
    * - tt, 3.3 V, 27 C
      - -0.2
      - 011
-     - -63.6
+     - -64.0
      - 0.90
    * - tt, 3.3 V, 27 C
      - -0.1
      - 011
-     - -64.3
+     - -64.8
      - 0.48
    * - tt, 3.3 V, 27 C
      - +0.0
      - 011
-     - -65.0
+     - -65.4
      - 0.01
    * - tt, 3.3 V, 27 C
      - +0.1
      - 011
-     - -65.5
+     - -65.9
      - -0.51
    * - tt, 3.3 V, 27 C
      - +0.2
      - 011
-     - -66.0
+     - -66.4
      - -1.09
    * - tt, 3.3 V, 27 C
      - +0.3
      - 011
-     - -66.5
+     - -66.8
      - -1.74
    * - ss_cold, 3.0 V, -40 C
      - -0.3
      - 010
-     - -57.5
+     - -58.1
      - 1.47
    * - ss_cold, 3.0 V, -40 C
      - -0.2
      - 010
-     - -58.5
-     - 1.01
+     - -59.3
+     - 1.00
    * - ss_cold, 3.0 V, -40 C
      - +0.0
      - 010
-     - -60.3
+     - -61.0
      - -0.16
    * - ss_cold, 3.0 V, -40 C
      - +0.2
      - 010
-     - -61.4
-     - -1.70
+     - -62.0
+     - -1.71
    * - ff_hot, 3.6 V, 85 C
      - -0.3
      - 011
-     - -67.0
+     - -67.1
      - 1.07
    * - ff_hot, 3.6 V, 85 C
      - +0.0
      - 011
-     - -68.8
+     - -69.0
      - 0.02
    * - ff_hot, 3.6 V, 85 C
      - +0.3
      - 011
-     - -69.6
+     - -69.7
      - -1.33
    * - ff, 3.0 V, 85 C
      - -0.3
      - 010
-     - -63.1
+     - -63.2
      - 1.38
    * - ff, 3.0 V, 85 C
      - +0.0
      - 010
-     - -65.1
+     - -65.2
      - -0.04
    * - ff, 3.0 V, 85 C
      - +0.3
@@ -984,58 +984,59 @@ table, from the run log in each crossing's run folder.
      - 11.19
      - 0, 0
      - -63.96
-     - -64.96
-     - 1.00
+     - -65.48
+     - 1.53
    * - ss, 3.6 V, -40 C
      - 23.22
      - 4, 4
      - -65.75
-     - -65.48
-     - 0.27
+     - -65.95
+     - 0.20
    * - ss, 3.6 V, 85 C
      - 14.99
      - 1, 1
      - -69.38
-     - -69.57
-     - 0.18
+     - -69.93
+     - 0.54
    * - ff, 3.0 V, -40 C
      - 18.51
      - 4, 4
      - -61.69
-     - -61.68
-     - 0.01
+     - -61.85
+     - 0.15
    * - ff, 3.0 V, 85 C
      - 12.22
      - 2, 2
      - -64.58
-     - -65.14
-     - 0.56
+     - -65.25
+     - 0.66
    * - ff, 3.6 V, -40 C
      - 25.16
      - 6, 6
      - -66.62
-     - -66.28
-     - 0.34
+     - -66.49
+     - 0.13
    * - ss, low passives, 3.0 V, 85 C
      - 11.20
      - 1, 1
      - -64.94
-     - -65.69
-     - 0.75
+     - -65.92
+     - 0.99
    * - ff, high passives, 3.6 V, -40 C
      - 25.08
      - 5, 5
      - -64.83
-     - -62.53
-     - 2.29
+     - -63.89
+     - 0.93
 
 The model and the transistors pick the same code at every crossing. The
-error is 0.01 to 1.00 dB at the six supply and temperature crossings,
-largest at ss, 3.0 V, 85 C, and 0.75 dB with low passives. Before the
-banks' off bottom plates got their keepers (list of design failures,
+error is 0.13 to 1.53 dB at the six supply and temperature crossings,
+largest at ss, 3.0 V, 85 C, where the model gives more distortion than
+the transistors. It is 0.99 dB with low passives, and 0.93 dB with ff
+transistors and high passives at 3.6 V and -40 C, where the output
+devices have the least saturation margin of the chain (0.124 V, margin
+bench of the same run).
+The worst THD of the crossings is -61.8 dBc at ff, 3.0 V, -40 C. Before
+the banks' off bottom plates got their keepers (list of design failures,
 entry 19), an earlier run of the crossings gave -56.2 dBc at ff, 3.0 V,
-85 C. The transistors now give -65.1 dBc there, and the worst THD of the
-crossings is -61.7 dBc at ff, 3.0 V, -40 C. ff transistors with high
-passives at 3.6 V and -40 C remain the largest model error (2.29 dB),
-where the output devices have the least saturation margin of the chain
-(0.125 V, margin bench of the same run).
+85 C, against -65.2 dBc now.

@@ -21,7 +21,7 @@ and 4). A native source follower attenuates each input onto the gate of a
 PMOS whose source is at avdd, and a degenerated native mirror carries the
 PMOS drain current to the integrating node. The pair has no tail, so its
 error follows the alpha-power law of the input device. The distortion at
-full scale is -65.0 dBc at typical and -60.3 dBc at the worst corner,
+full scale is -65.4 dBc at typical and -61.0 dBc at the worst corner,
 against the -40 dBc that the SAR needs. A 3-bit geometric capacitor trim
 brings the cut-off within 10 % of 200 kHz at every corner, with the code
 picked at the supply and temperature of use.
@@ -168,10 +168,13 @@ second dc state (section 11).
 
 The characteristics over the four corners are listed in the next table,
 from the extracted core. Each row gives its run: "sign-off" is ``signoff
-run signoff/clarion_biquad.toml`` on the final tree, "model bench" is
+run signoff/clarion_biquad.toml`` in the CI run of 2026-12-26, whose tree
+differs from the final one in its documents only, "model bench" is
 bench model of the same configuration (``signoff sim`` at the four
 corners), and "curves" and "sweeps" are the runs of ``make curves`` and
-``make sweeps``. Min and max are taken over the corners, typ is tt. The
+``make sweeps``. THD, noise and the common-mode margins are taken at the
+code that each bench's own trim search picks, as the filter is used. Min
+and max are taken over the corners, typ is tt. The
 sign-off, the curves and the sweeps ran on the final tree, with every
 leaf extracted (section 10).
 
@@ -186,15 +189,15 @@ leaf extracted (section 10).
      - Unit
      - Source and run
    * - THD, 0.8 Vppd, 50 kHz, picked code, held samples
-     - -68.8
-     - -65.0
-     - -60.3
+     - -69.0
+     - -65.4
+     - -61.0
      - dBc
      - extracted core, sign-off (limit -40)
    * - THD, 10 mismatch samples at tt
-     - -65.0
+     - -66.4
      -
-     - -63.8
+     - -64.0
      - dBc
      - extracted core, sign-off (limit -40)
    * - Deviation from linearity of one gm_cell, +/-0.4 V
@@ -239,16 +242,16 @@ leaf extracted (section 10).
      - 149.8
      - uVrms
      - extracted core, .noise estimate, curves
-   * - Common-mode phase margin, node 1
-     - 64.3
-     - 70.1
-     - 70.4
+   * - Common-mode phase margin, node 1, picked code
+     - 73.5
+     - 74.8
+     - 74.8
      - deg
      - extracted core, sign-off (limit 55)
-   * - Common-mode phase margin, node 2
-     - 64.2
-     - 70.5
-     - 70.6
+   * - Common-mode phase margin, node 2, picked code
+     - 79.9
+     - 82.4
+     - 83.2
      - deg
      - extracted core, sign-off (limit 55)
    * - Replica loop phase margin
@@ -272,7 +275,7 @@ leaf extracted (section 10).
        the other corners
    * - Start-up, 10 us ramp, code 011
      -
-     - 0.8
+     - 0.6
      -
      - us
      - extracted core, curves
@@ -284,7 +287,7 @@ leaf extracted (section 10).
      - extracted core, sign-off (limit 20, unmet)
    * - Untrimmed offset, sigma of 30 samples at tt
      -
-     - 7.65
+     - 7.55
      -
      - mV
      - extracted core, sign-off (stretch 5, unmet)
@@ -295,9 +298,9 @@ leaf extracted (section 10).
      - uS
      - extracted core, model bench
    * - Model THD error against the transistors
-     - 0.13
-     - 0.37
-     - 2.29
+     - 0.04
+     - 0.04
+     - 0.93
      - dB
      - model and extracted core, model bench (limit 3)
    * - Off current, ena low, 100 us after ena falls
@@ -307,9 +310,9 @@ leaf extracted (section 10).
      - nA
      - extracted core, sign-off (limit 1000)
    * - Wake-up, 0.2 V differential DC input
+     - 7.4
      - 8.4
-     - 10.4
-     - 13.4
+     - 11.4
      - us
      - extracted core, sign-off (limit 20)
    * - SNDR estimate, 0.8 Vppd, 50 kHz
@@ -580,7 +583,7 @@ code of its own trim search. The sweep decks put a time point every
 0.25 ns on the falling clock edge, because with the simulator's default
 steps the charge injection of the sampling switch is resolved only to 10
 to 70 uV from sample to sample (section 11). Their THD at 0.8 Vppd and
-50 kHz therefore differs from that of the thd bench by up to 0.6 dB on
+50 kHz therefore differs from that of the thd bench by up to 0.7 dB on
 the transistors and from that of the model bench by up to 1.0 dB on the
 model, both at ff_hot.
 
@@ -588,10 +591,10 @@ model, both at ff_hot.
 
 THD rises about 12 dB per doubling of the amplitude, as third order
 does. The model and transistor points are listed in the next table, in
-dBc. At tt, ss_cold and ff_hot the transistors lie within 0.8 dB of the
-model up to 1.6 Vppd. At ff_high_rc they lie 2.0 and 2.8 dB above it at
+dBc. At tt, ss_cold and ff_hot the transistors lie within 0.9 dB of the
+model up to 1.6 Vppd. At ff_high_rc they lie 0.5 and 1.7 dB above it at
 0.8 and 1.0 Vppd and leave it by more than 3 dB from 1.2 Vppd, because
-the output devices there have the least saturation margin (0.125 V at
+the output devices there have the least saturation margin (0.124 V at
 full scale), which the model's fits with held outputs cannot show. The
 model's curve above 1.0 Vppd at ff_high_rc is therefore optimistic.
 
@@ -609,7 +612,7 @@ model's curve above 1.0 Vppd at ff_high_rc is therefore optimistic.
      - ff_high_rc, transistors
    * - 0.4
      - -77.4
-     - -77.0
+     - -77.5
      - -73.2
      -
      - -81.8
@@ -618,13 +621,13 @@ model's curve above 1.0 Vppd at ff_high_rc is therefore optimistic.
      -
    * - 0.8
      - -65.3
-     - -64.9
+     - -65.3
      - -61.0
-     - -60.3
+     - -61.0
      - -69.7
-     - -69.4
+     - -69.6
      - -64.8
-     - -62.8
+     - -64.3
    * - 1.0
      - -61.3
      -
@@ -633,25 +636,25 @@ model's curve above 1.0 Vppd at ff_high_rc is therefore optimistic.
      - -65.6
      -
      - -60.2
-     - -57.3
+     - -58.5
    * - 1.2
      - -58.1
-     - -57.8
+     - -58.2
      - -53.8
      -
      - -62.3
      -
      - -56.2
-     - -47.1
+     - -47.3
    * - 1.6
      - -53.0
-     - -52.8
+     - -53.1
      - -48.5
-     - -48.5
+     - -49.3
      - -57.0
-     - -57.1
+     - -57.2
      - -49.4
-     - -29.0
+     - -28.7
 
 .. image:: sweep_thd_frequency.png
 
@@ -668,7 +671,7 @@ are listed in the next table, in dBc. The third harmonic sets THD at
 every corner. The second lies between -109 and -117 dBc, the fifth
 between -92 and -117 dBc and the fourth below -128 dBc. At ff_hot the
 second lies above the fifth. The floor lies below -140 dBc at every
-corner. One corner took 798 to 983 s of CPU in this run, which shared
+corner. One corner took 1221 to 1396 s of CPU in this run, which shared
 the cores with other runs.
 
 .. list-table::
@@ -889,19 +892,19 @@ The cut-off moves less than 0.5 % over +/-0.3 V.
      - -0.23
      - +0.18
      - -0.3 to +0.3, 7 points
-     - -62.9
+     - -63.2
    * - ss_cold
      - 1.361
      - -0.20
      - +0.11
      - -0.3, -0.2, 0, +0.2
-     - -57.5
+     - -58.1
    * - ff_hot
      - 1.632
      - -0.29
      - +0.23
      - -0.3, 0, +0.3
-     - -67.0
+     - -67.1
    * - ff_high_rc
      - 1.635
      - -0.26
@@ -919,7 +922,7 @@ The cut-off moves less than 0.5 % over +/-0.3 V.
      - -0.21
      - +0.16
      - -0.3, 0, +0.3
-     - -63.1
+     - -63.2
    * - ff, 3.6 V, -40 C
      - 1.634
      - -0.26
@@ -934,7 +937,7 @@ The cut-off moves less than 0.5 % over +/-0.3 V.
 
 The bias currents and both node common modes after a 10 us and a 1 ms
 supply ramp at tt are shown below (bench startup of ``make curves``,
-extracted core). After the 10 us ramp everything settles within 0.8 us of
+extracted core). After the 10 us ramp everything settles within 0.6 us of
 avdd reaching 95 %. On the 1 ms ramp the reference current is still 14 %
 below its final value at that point, 2.8 times as far from final as avdd,
 because it follows avdd by design to hold vcm at 5/11 of avdd, so it
@@ -946,7 +949,7 @@ settles 32.5 us later, beyond the 20 us of the start-up row.
 ----------
 
 The untrimmed input-referred offset of 30 fixed-seed mismatch samples at
-tt has a mean of -0.76 mV and a sigma of 7.65 mV (bench offset of ``make
+tt has a mean of -0.28 mV and a sigma of 7.55 mV (bench offset of ``make
 curves``, extracted core, doc/offset_samples.csv), against the 5 mV
 stretch row. The sign-off runs the same 30 samples and gives the same
 sigma. The offset is set mostly by the degenerated mirrors, whose
@@ -1047,29 +1050,29 @@ table, from the sign-off (corners) and ``make crossings`` (crossings).
      - 1.20
      - 0.334
    * - ss, high, 3.0 V, 85 C
-     - 2.35
-     - 2.35
-     - 2.35
+     - 2.34
+     - 2.34
+     - 2.34
      - 0.297
    * - ss, high, 3.6 V, -40 C
-     - 1.10
-     - 1.10
-     - 1.10
+     - 1.09
+     - 1.09
+     - 1.09
      - 0.315
    * - ss, high, 3.6 V, 85 C
-     - 3.04
-     - 3.04
-     - 3.04
+     - 3.03
+     - 3.03
+     - 3.03
      - 0.316
    * - ff, low, 3.0 V, -40 C
-     - 0.89
-     - 0.89
-     - 0.89
+     - 0.88
+     - 0.88
+     - 0.88
      - 0.396
    * - ff, low, 3.0 V, 85 C
-     - 9.38
-     - 9.38
-     - 9.38
+     - 9.37
+     - 9.37
+     - 9.37
      - 0.406
    * - ff, low, 3.6 V, -40 C
      - 1.20
@@ -1116,8 +1119,8 @@ which is the state after any sleep, and takes the final values from a
 run with ena high throughout. The times are listed in the next table,
 from the extracted core (every leaf drawn) in the sign-off (corners) and
 ``make crossings`` (crossings), with those of the toggle run of section
-8.3. The worst is 13.4 us, at ss_cold and after a toggle at ss, 3.0 V,
-85 C.
+8.3. The worst is 12.4 us, after a toggle at ss_cold and in both runs
+at ss, 3.0 V, 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -1126,35 +1129,35 @@ from the extracted core (every leaf drawn) in the sign-off (corners) and
      - Wake-up (us)
      - After a toggle (us)
    * - tt, typical, 3.3 V, 27 C (tt)
-     - 10.4
-     - 10.4
+     - 8.4
+     - 8.4
    * - ss, high, 3.0 V, -40 C (ss_cold)
-     - 13.4
-     - 13.4
+     - 11.4
+     - 12.4
    * - ff, low, 3.6 V, 85 C (ff_hot)
-     - 8.4
-     - 8.4
+     - 7.4
+     - 7.4
    * - ff, high, 3.6 V, -40 C (ff_high_rc)
-     - 12.4
-     - 12.4
+     - 11.4
+     - 11.4
    * - ss, high, 3.0 V, 85 C
-     - 11.4
-     - 13.4
+     - 12.4
+     - 12.4
    * - ss, high, 3.6 V, -40 C
-     - 11.4
-     - 11.4
-   * - ss, high, 3.6 V, 85 C
-     - 11.4
-     - 11.4
-   * - ff, low, 3.0 V, -40 C
-     - 9.4
+     - 10.4
      - 8.4
+   * - ss, high, 3.6 V, 85 C
+     - 9.4
+     - 10.4
+   * - ff, low, 3.0 V, -40 C
+     - 7.4
+     - 7.4
    * - ff, low, 3.0 V, 85 C
-     - 10.4
-     - 10.4
+     - 8.4
+     - 9.4
    * - ff, low, 3.6 V, -40 C
-     - 7.4
-     - 7.4
+     - 6.4
+     - 6.4
    * - ss, low, 3.0 V, 85 C
      - 9.4
      - 9.4
@@ -1162,12 +1165,13 @@ from the extracted core (every leaf drawn) in the sign-off (corners) and
 The wake-up at tt is shown below (bench wake at tt in ``make curves``,
 extracted core). The bias currents settle within 0.6 to 1.2 us at the
 four corners (sign-off). The nodes then wait near avss while vcmfb comes
-down from avdd, so the common modes are in their band after 3.1 to
-4.4 us at tt and ff_hot and after 7.2 and 9.4 us at ss_cold and
-ff_high_rc. The 0.2 V step then needs 3.0 to 6.2 us more to settle to
-1 LSB. The goal of 10 us is reached only at ff_hot,
-at ff, 3.0 V, -40 C, at ff, 3.6 V, -40 C and with low passives at ss,
-3.0 V, 85 C, because it needs vcmfb precharged near its
+down from avdd, so the common modes are in their band after 2.6 to
+3.7 us at tt and ff_hot and after 5.7 to 7.8 us at ss_cold and
+ff_high_rc. The 0.2 V step then needs 3.6 to 4.9 us more to settle to
+1 LSB. The goal of 10 us is reached at tt, ff_hot, every ff crossing and
+with low passives at ss, 3.0 V, 85 C. It is missed at ss_cold and
+ff_high_rc, at ss, 3.0 V, 85 C and ss, 3.6 V, -40 C, and after a toggle
+at ss, 3.6 V, 85 C, because it needs vcmfb precharged near its
 operating level at wake, which the off state (vcmfb at avdd) does not
 give. A SAR should not trust a conversion until 20 us after ena rises.
 
@@ -1199,7 +1203,7 @@ run's samples 1.8 LSB off for the whole record at ff_hot (list of design
 failures, entry 19). The keepers also remove the slow transient after
 the onset of a tone at 85 C, so THD at ff_hot in the thd bench went from
 -62.5 to -68.0 dBc, while tt, ss_cold and ff_high_rc moved by 0.3 dB or
-less (sign-off of the step that added them; -68.8 dBc now, with every
+less (sign-off of the step that added them; -69.0 dBc now, with every
 leaf extracted).
 
 9 Behavioural model
@@ -1231,10 +1235,12 @@ bench, on the same cells that the transistor runs use.
   fitted level. The model runs its own trim search.
 
 The fitted figures at the four corners are listed in the next table, from
-the model bench in the sign-off of section 5 (every leaf extracted, the
-model's banks from the extracted trim_array). The deviation of the
-linearity bench is that of the same run. The CPU times come from that
-run too, with eight runs sharing the cores.
+the model bench at the four corners (``signoff sim
+signoff/clarion_biquad.toml model``, every leaf extracted, the model's
+banks from the extracted trim_array), which is the bench of the
+sign-off of section 5. The deviation of the linearity bench comes from
+the sign-off. The CPU times come from the model bench run, two corners
+at a time beside the crossing runs of ``make -j 6 crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -1310,35 +1316,40 @@ run too, with eight runs sharing the cores.
      - -68.71
      - -64.83
    * - THD, transistors (dBc)
-     - -64.96
-     - -60.27
-     - -68.84
-     - -62.53
+     - -65.37
+     - -61.01
+     - -68.97
+     - -63.89
    * - THD error (dB)
-     - 0.37
-     - 0.68
-     - 0.13
-     - 2.29
+     - 0.04
+     - 0.06
+     - 0.26
+     - 0.93
    * - CPU time of the THD point, model and transistors (s)
-     - 5.0, 82.8
-     - 4.3, 70.9
-     - 4.9, 70.7
-     - 5.3, 79.3
+     - 7.8, 105.6
+     - 6.9, 101.1
+     - 8.2, 104.1
+     - 12.1, 112.8
 
 The locked row holds the error within 3 dB at tt, and a row of the
 project's holds it at ss_cold, ff_hot and ff_high_rc, since the curves of
 section 7.2 come from the model there. At the supply and temperature
-crossings the error is 0.01 to 1.00 dB (``make crossings``, every leaf
+crossings the error is 0.13 to 1.53 dB (``make crossings``, every leaf
 extracted). At 85 C the
 off bottom-plate switches of the banks added distortion that the cells
 alone do not explain, so the model keeps the kit's switches, and with
-them the keepers of section 8.4. The 2.3 dB left at ff_high_rc, where the output devices have
-the least room, comes from the interplay of output swing and
-transconductance that the separable fits with held outputs cannot show.
+them the keepers of section 8.4. The 0.9 dB left at ff_high_rc, where
+the output devices have the least room, comes from what the separable
+fits with held outputs cannot show: the interplay of output swing and
+transconductance, and the finite gain of the common-mode loops at the
+harmonics, since the model holds each node's common mode with an ideal
+conductance. The transistor THD there moves with the gain of the cmfb
+above its compensation zero, while the model's does not (list of design
+failures, entry 33).
 
 In the sweeps' own run at tt, one THD point at 0.8 Vppd and 50 kHz took
-6.6 s of CPU on the model against 95.5 s on the extracted core, 14.6
-times less, and the block sweeps for the fit 3.2 s once per corner
+9.7 s of CPU on the model against 106.5 s on the extracted core, 10.9
+times less, and the block sweeps for the fit 5.5 s once per corner
 (bench amplitude of ``make sweeps``, doc/sweep_speed.csv). The times
 vary with the load on the machine, and that run shared the cores with
 other runs.
@@ -1429,10 +1440,10 @@ which is not drawn.
      - 1
      - 19 727
    * - cmfb
-     - 89.07 x 120.29
-     - 10 714
+     - 89.07 x 121.89
+     - 10 857
      - 2
-     - 21 428
+     - 21 713
    * - cm_ref
      - 141.27 x 244.13
      - 34 488
@@ -1457,7 +1468,7 @@ which is not drawn.
      -
      -
      -
-     - 342 549
+     - 342 834
 
 The MIM plates of one bank take 12 878 um2 (25.94 pF with every
 increment in), so the four banks hold 51 511 um2 of plate, and trim_cap
@@ -1537,7 +1548,7 @@ pending list, which CI prints.
        4.9 to 8.3 % above their schematic (section 10). The trim brings
        the three to 187.3, 194.3 and 197.6 kHz.
    * - Untrimmed offset sigma (stretch 5 mV)
-     - 7.65 mV
+     - 7.55 mV
      - The sink resistors of the mirrors set most of the variance;
        wider ones gave 5.96 mV for 55 % more cell area.
    * - Noise at the worst trim pick
@@ -1554,13 +1565,13 @@ pending list, which CI prints.
      - The cmfb makes up the current; the margins, loops and start-up
        hold there.
    * - Time step of the thd bench
-     - model error 0.13 dB at ff_hot (model bench)
+     - model error 0.26 dB at ff_hot (model bench)
      - With the simulator's default steps the sampling switch's charge
        injection is resolved to 10 to 70 uV from sample to sample at
        ff_hot. The sweeps put a time point every 0.25 ns on the falling
        edge; the thd bench and the model bench do not yet.
    * - Wake-up goal (10 us; the rows hold 20 us)
-     - 10.4, 13.4 and 12.4 us at tt, ss_cold and ff_high_rc
+     - 11.4 us at ss_cold and ff_high_rc, 12.4 us at ss, 3.0 V, 85 C
      - The nodes wait near avss while vcmfb slews down from avdd. The
        goal needs vcmfb precharged near its operating level at wake.
    * - Extracted bank capacitance

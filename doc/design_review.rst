@@ -745,6 +745,12 @@ next table.
      - Case
      - Fix
      - Covered by
+   * - C1
+     - fails a row
+     - Node 2's common-mode margin at the picked code, which the bench
+       skipped: 53.5 deg at ff_high_rc, 54.2 at ff, 3.6 V, -40 C.
+     - Picked-code bench; doubled cmfb zero resistor: 79.0 to 84.4 deg.
+     - cm_pm_int2, cm_pm_int2_cold_high
    * - T1
      - wrong figure
      - Documents implied one trim code holds over supply and

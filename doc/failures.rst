@@ -430,3 +430,39 @@ because the coupling of sample to outp remained. The row holds with
 0.07 LSB to spare at ff_hot, and the layout keeps its first pin order,
 with each input pin and a supply pin between its output pin and the
 clock pins.
+
+33 Common-mode margin of node 2 at the codes in use
+===================================================
+
+The cmloop bench broke both loops at code 000, the smallest bank, which
+is the worst case for node 1's right-half-plane pole. For node 2 it is
+the best case, and the sign-off and the crossing runs read 64 to 71
+degrees there. At the code that the trim search picks, node 2 had 53.5
+degrees at ff_high_rc (code 101) and 54.2 degrees at ff, 3.6 V, -40 C
+(code 110), against 55, and 48.9 degrees at code 111 at ff_high_rc
+(cmloop bench, every leaf extracted). Node 2's common mode is
+driven through the sources of gm2 alone, so its loop crosses over lowest.
+Its two low-frequency poles (the Miller pole of the cmfb output and the
+integrating node) leave the phase near -170 degrees until the lead-lag
+zero, which sat near 220 kHz, and a larger bank pulled the crossover
+down from 0.57 MHz at code 000 to 0.23 MHz at code 111 (ff_high_rc).
+
+The cmloop bench now runs the trim search first and breaks each loop at
+the picked code. The zero resistor of cmfb went from two to four 105 um
+segments of res_high_po_0p35 (about 440 kOhm), which puts the zero near
+55 kHz and doubles the gain above it, so the crossover rises as the zero
+falls. Both nodes share the cell. In scratch decks with a schematic
+cmfb on node 2 at ff_high_rc, code 111, three segments gave 64.4 degrees
+and a compensation capacitor of twice the area 61.5 degrees, against
+48.0 degrees before. With four segments, at the picked code, node 1 has
+70.9 to 75.4 degrees and node 2 79.0 to 84.4 degrees at the four
+corners and the eight crossings (cmloop bench, ``signoff sim`` and
+``make crossings``). At fixed codes on the four corners, node 2 keeps
+77.2 to 77.6 degrees at code 111 and node 1 65.6 to 67.8 degrees at
+code 000. The change also took THD at ff_high_rc from -62.5 to
+-63.9 dBc, and wake-up at tt from 10.4 to 8.4 us. The drawn cmfb grew from 10 714 to 10 857 um2. The
+new segments carry no DC current, but they take mismatch draws of their
+own, so the fixed-seed samples of every device after them draw anew.
+The offset of the 30 samples at tt moved from a sigma of 7.65 to
+7.55 mV (mean -0.76 to -0.28 mV, offset bench of ``make curves``),
+within the 13 % standard error of a sigma from 30 samples.

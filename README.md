@@ -54,14 +54,14 @@ down from avdd.
 The datasheet (doc/datasheet.rst) is the user's document, with the
 electrical characteristics over the corners, the trim table, the main
 curves, the layouts and every unmet figure. The figures below come from
-`signoff run signoff/clarion_biquad.toml` on the final tree of
-2026-12-25, outside CI on 8 cores (its spec and faults checks took
-14 min 23 s, with the datasheet's curve runs beside it), which ended SIGNOFF OPEN with bias_startup, out of
+the CI run of 2026-12-26 on a clean clone with an empty HOME (`.ci/run`,
+25 min 17 s on 8 cores, beside the runs of `make curves` and `make
+sweeps`), whose tree has the cells, benches, layouts and tests of the
+final tree. Its `signoff run signoff/clarion_biquad.toml` (spec check
+924 s, faults check 301 s) ended SIGNOFF OPEN with bias_startup, out of
 reach, as its only open row and the three planted faults of the filter
-caught. The CI run on a clean clone with an empty HOME (`.ci/run`,
-17 min 54 s on 8 cores) gave the same figures, and every leaf
-configuration ended SIGNOFF PASS there, with the planted layout faults
-of gm_cell and gm_damp caught. Every leaf is simulated from its extracted layout (capacitance
+caught, and every leaf configuration ended SIGNOFF PASS, with the planted
+layout faults of gm_cell and gm_damp caught. Every leaf is simulated from its extracted layout (capacitance
 only), and only the wiring between leaves keeps its estimated loads, so
 every row below comes from the extracted core except model_thd_error and
 model_gm_cell, which come from the model bench: it fits the behavioural
@@ -73,21 +73,23 @@ corners move the cut-off.
 The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and
 capacitors high), ff_hot (3.6 V, 85 C, low) and ff_high_rc, the project's
 own corner of ff transistors with high resistors and capacitors at 3.6 V
-and -40 C, where the mirror and source drops are largest. The rows of the
-specification and the project's own rows are listed in the next table.
+and -40 C, where the mirror and source drops are largest. THD, noise and
+the common-mode margins are taken at the code that each bench's own trim
+search picks. The rows of the specification and the project's own rows
+are listed in the next table.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_high_rc | Status |
 |---|---|---|---|---|---|---|
-| thd (dBc) | at most -40 | -65.0 | -60.3 | -68.8 | -62.5 | met |
-| thd_mismatch (dBc) | at most -40 | -65.0 to -63.8, 10 samples | | | | met |
+| thd (dBc) | at most -40 | -65.4 | -61.0 | -69.0 | -63.9 | met |
+| thd_mismatch (dBc) | at most -40 | -66.4 to -64.0, 10 samples | | | | met |
 | deviation (%) | at most 2.0 | 0.19 | 0.33 | 0.12 | 0.20 | met |
 | f3db_untrimmed (kHz) | 140 to 280 | 187.2 | 171.3 | 208.5 | 262.6 | met |
 | f3db_trimmed (kHz) | 180 to 220 | 187.2 | 203.1 | 208.5 | 186.9 | met |
 | noise (uVrms) | at most 150 | 101.4 | 86.6 | 121.1 | 65.0 | met |
-| cm_pm_int1 (deg) | at least 55 | 70.1 | 69.3 | 70.4 | 64.3 | met |
-| cm_pm_int2 (deg) | at least 55 | 70.5 | 69.7 | 70.6 | 64.2 | met |
+| cm_pm_int1 (deg, picked code) | at least 55 | 74.8 | 73.5 | 73.8 | 74.5 | met |
+| cm_pm_int2 (deg, picked code) | at least 55 | 82.4 | 83.2 | 82.1 | 79.9 | met |
 | supply_current (uA) | at most 350 | 345.8 | | | | met |
-| model_thd_error (dB) | at most 3 | 0.37 | 0.68 | 0.13 | 2.29 | met (locked at tt, a project row at the others) |
+| model_thd_error (dB) | at most 3 | 0.04 | 0.06 | 0.26 | 0.93 | met (locked at tt, a project row at the others) |
 | buffer_rout (kOhm) | at most 27 | 7.19 | 8.48 | 5.96 | 8.78 | met |
 | passband_gain (dB) | -1.0 to 1.0 | 0.01 | -0.16 | 0.02 | 0.05 | met |
 | alias_rejection (dB) | at least 20 | 26.8 | | | | met |
@@ -95,16 +97,16 @@ specification and the project's own rows are listed in the next table.
 | cm_loopgain_int2 (V/V) | at least 5 | 5.7e5 | 3.4e5 | 2.8e5 | 8.1e5 | met |
 | ref_loop_pm (deg) | at least 45 | 89.0 | 89.0 | 89.0 | 88.7 | met |
 | bias_startup (us) | at most 20 | 32.5 | 42.6 | 30.1 | 31.8 | missed, out of reach after four recorded attempts |
-| thd_stretch (dBc) | at most -50 | -65.0 | | | | met (stretch) |
-| offset_sigma (mV) | at most 5 | 7.65, sigma of 30 samples | | | | missed (stretch) |
-| startup_inputs_high (us) | at most 20 | 1.66 | 1.75 | 1.53 | 7.35 | met |
-| startup_full_scale (us) | at most 20 | 0.80 | 3.67 | 0.64 | 3.57 | met |
-| sat_margin (V) | at least 0.1 | 0.493 | 0.471 | 0.471 | 0.125 | met |
+| thd_stretch (dBc) | at most -50 | -65.4 | | | | met (stretch) |
+| offset_sigma (mV) | at most 5 | 7.55, sigma of 30 samples | | | | missed (stretch) |
+| startup_inputs_high (us) | at most 20 | 0 | 0 | 1.14 | 2.31 | met |
+| startup_full_scale (us) | at most 20 | 0.57 | 3.00 | 0.20 | 3.12 | met |
+| sat_margin (V) | at least 0.1 | 0.493 | 0.470 | 0.471 | 0.124 | met |
 | model_gm_cell (uS) | 9.9 to 31.4 | 16.22 | 16.80 | 16.16 | 25.08 | met |
 | off_current (nA) | at most 1000 | 1.24 | 0.83 | 11.2 | 1.20 | met |
 | off_hold_drift (LSB) | at most 0.5 | 0.355 | 0.292 | 0.432 | 0.334 | met |
-| wake_up (us) | at most 20 | 10.4 | 13.4 | 8.4 | 12.4 | met (goal 10 us) |
-| wake_toggle (us) | at most 20 | 10.4 | 13.4 | 8.4 | 12.4 | met |
+| wake_up (us) | at most 20 | 8.4 | 11.4 | 7.4 | 11.4 | met (goal 10 us) |
+| wake_toggle (us) | at most 20 | 8.4 | 12.4 | 7.4 | 11.4 | met |
 | SNDR at 0.8 Vppd, estimate (dB) | | 63.0 | 60.3 | 64.1 | 63.7 | no row; model distortion with .noise to 100 MHz, `make sweeps` |
 
 The project's rows at the crossings of the supply and temperature ranges
@@ -116,17 +118,19 @@ transistors, with the passives of ss_cold and ff_hot.
 | noise_hot_low (uVrms) | at most 150 | 137.5 | 141.1 | | met |
 | f3db_trimmed_hot_low (kHz) | 180 to 220 | 187.3 | 185.3 | | met |
 | sat_margin_hot_low (V) | at least 0.1 | 0.320 | 0.251 | | met |
-| startup_quick_hot_low (us) | at most 20 | 2.43 | 1.44 | | met |
+| startup_quick_hot_low (us) | at most 20 | 1.90 | 1.44 | | met |
 | f3db_trimmed_cold_high (kHz) | 180 to 220 | | | 197.6 | met |
-| sat_margin_cold_high (V) | at least 0.1 | | | 0.439 | met |
+| sat_margin_cold_high (V) | at least 0.1 | | | 0.437 | met |
 | deviation_cold_high (%) | at most 2.0 | | | 0.17 | met |
-| thd_cold_high (dBc) | at most -40 | | | -66.3 | met |
-| startup_quick_cold_high (us) | at most 20 | | | 1.56 | met |
+| thd_cold_high (dBc) | at most -40 | | | -66.5 | met |
+| startup_quick_cold_high (us) | at most 20 | | | 1.42 | met |
+| cm_pm_int1_cold_high (deg, picked code) | at least 55 | | | 75.4 | met |
+| cm_pm_int2_cold_high (deg, picked code) | at least 55 | | | 79.0 | met |
 
 The off-current and wake-up benches also ran at all eight crossings in
 `make crossings` (crossing record, every leaf extracted): the off current
-is 0.89 to 9.38 nA, the held output moves by 0.30 to 0.42 LSB and the
-wake-up takes 7.4 to 12.4 us (13.4 us after a toggle) there, with every
+is 0.88 to 9.37 nA, the held output moves by 0.30 to 0.42 LSB and the
+wake-up takes 6.4 to 12.4 us (also after a toggle) there, with every
 input level and the toggle run inside their rows' limits.
 
 The cell benches give the figures that no row judges, listed in the next
@@ -191,10 +195,10 @@ runs hold, with the code picked at the supply and temperature of use.
 
 With ena low the filter draws 0.83 to 11.2 nA at the corners and keeps
 the charge on the SAR capacitors within 0.43 LSB, and it wakes up in
-8.4 to 13.4 us (datasheet, section 8). `signoff run --release` on the same tree (21 min 6 s on
-8 cores outside CI, beside the model's sweeps) reports bias_startup as
-unmet and recorded as out of reach, holds nothing else open, and ends
-SIGNOFF OPEN.
+7.4 to 12.4 us at the corners (datasheet, section 8). `signoff run
+--release` in the clone of the CI run (19 min 16 s on 8 cores, beside
+the model's sweeps) reports bias_startup as unmet and recorded as out of
+reach, holds nothing else open, and ends SIGNOFF OPEN.
 The behavioural model is described in the datasheet, section 9.
 
 ## 3 Set-up
@@ -223,8 +227,8 @@ build/model. `make BENCH CORNER=ss_cold` runs one testbench at one
 corner, `make model_bench CORNER=ff_hot` the model bench, `make tables`
 regenerates the gm/ID tables, `make signoff` runs the whole sign-off, and
 `make -j 8 crossings` runs each block's shortest bench and the model
-bench at every crossing (4738 s of CPU, 22 minutes with -j 4 beside
-other runs, not part of CI).
+bench at every crossing (7131 s of CPU, 21 minutes with -j 6 beside
+one other run, not part of CI).
 `make curves` and `make sweeps` regenerate the datasheet's curves and
 tables from the transistors and from the model, and `make attempts`
 remakes the start-up records of the reference attempts from their
