@@ -443,15 +443,16 @@ degrees at ff_high_rc (code 101) and 54.2 degrees at ff, 3.6 V, -40 C
 (cmloop bench, every leaf extracted). Node 2's common mode is
 driven through the sources of gm2 alone, so its loop crosses over lowest.
 Its two low-frequency poles (the Miller pole of the cmfb output and the
-integrating node) leave the phase near -170 degrees until the lead-lag
-zero, which sat near 220 kHz, and a larger bank pulled the crossover
-down from 0.57 MHz at code 000 to 0.23 MHz at code 111 (ff_high_rc).
+integrating node) leave the phase near -170 degrees until the
+compensation zero, which sat near 200 kHz, and a larger bank pulled the
+crossover down from 0.57 MHz at code 000 to 0.23 MHz at code 111
+(ff_high_rc).
 
 The cmloop bench now runs the trim search first and breaks each loop at
 the picked code. The zero resistor of cmfb went from two to four 105 um
-segments of res_high_po_0p35 (about 440 kOhm), which puts the zero near
-55 kHz and doubles the gain above it, so the crossover rises as the zero
-falls. Both nodes share the cell. In scratch decks with a schematic
+segments of res_high_po_0p35 (211 to 422 kOhm at tt, with 4.1 pF of
+XCC), which moves the zero from near 200 kHz to near 95 kHz and doubles
+the gain above it, so the crossover rises as the zero falls. Both nodes share the cell. In scratch decks with a schematic
 cmfb on node 2 at ff_high_rc, code 111, three segments gave 64.4 degrees
 and a compensation capacitor of twice the area 61.5 degrees, against
 48.0 degrees before. With four segments, at the picked code, node 1 has
