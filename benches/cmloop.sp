@@ -12,29 +12,17 @@
 * right-half-plane pole of the crossed transconductors.
 
 .include filter_open.spice
+.include drive.spice
 .include trim_search.spice
 
-.param v1=0 i1=0 v2=0 i2=0
-.param b2=0 b1=1 b0=1 asig=1
+.param v1=0 i1=0 v2=0 i2=0 asig=1
 
 Vdd  avdd   0 {vdd}
 Vsmp sample 0 {vdd}
-
-* driver, common mode from vcm; the signal is on for the trim search alone
-Vsig sig 0 dc 0 ac {asig}
-Edp  drvp 0 vol='v(vcm) + 0.5*v(sig)'
-Edn  drvn 0 vol='v(vcm) - 0.5*v(sig)'
-XRsp drvp inp 0 sky130_fd_pr__res_high_po_1p41 l=7
-XRsn drvn inn 0 sky130_fd_pr__res_high_po_1p41 l=7
-
-* static trim code at avdd level
-Et2 tr2 0 avdd 0 {b2}
-Et1 tr1 0 avdd 0 {b1}
-Et0 tr0 0 avdd 0 {b0}
+* the signal is on for the trim search alone
+Vsig sig    0 dc 0 ac {asig}
 
 Xdut inp inn outp outn vcm tr0 tr1 tr2 sample avdd cmo1 cmi1 cmo2 cmi2 avdd avdd avdd 0 filter_open
-XCsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ---------------------------------------------------------------------
 * loop breaks

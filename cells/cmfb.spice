@@ -42,10 +42,10 @@ XMLp  outp  enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as
 XMLn  outn  enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMLp
 
 * lead-lag compensation
-* The zero sits near 95 kHz, a quarter of integ2's crossover at code
-* 111. integ2's loop drives one cell's sources and crosses over lowest,
-* and a zero near 200 kHz left it under 55 degrees at codes 101 to 111.
-XRZa  nx  nz1 avss sky130_fd_pr__res_high_po_0p35 l=105  $ 4 x 105 um, 420 kOhm with XCC's 4.1 pF
+* The zero sits near 95 kHz (4 x 105.4 kOhm at tt with XCC's 4.08 pF).
+* integ2's loop drives one cell's sources and crosses over lowest, and a
+* zero near 200 kHz left it under 55 degrees at codes 101 to 111.
+XRZa  nx  nz1 avss sky130_fd_pr__res_high_po_0p35 l=105  $ four equal segments, 422 kOhm
 XRZb  nz1 nz2 avss sky130_fd_pr__res_high_po_0p35 l=105
 XRZc  nz2 nz3 avss sky130_fd_pr__res_high_po_0p35 l=105
 XRZd  nz3 nz4 avss sky130_fd_pr__res_high_po_0p35 l=105

@@ -452,18 +452,20 @@ The cmloop bench now runs the trim search first and breaks each loop at
 the picked code. The zero resistor of cmfb went from two to four 105 um
 segments of res_high_po_0p35 (211 to 422 kOhm at tt, with 4.1 pF of
 XCC), which moves the zero from near 200 kHz to near 95 kHz and doubles
-the gain above it, so the crossover rises as the zero falls. Both nodes share the cell. In scratch decks with a schematic
-cmfb on node 2 at ff_high_rc, code 111, three segments gave 64.4 degrees
-and a compensation capacitor of twice the area 61.5 degrees, against
-48.0 degrees before. With four segments, at the picked code, node 1 has
-70.9 to 75.4 degrees and node 2 79.0 to 84.4 degrees at the four
-corners and the eight crossings (cmloop bench, ``signoff sim`` and
-``make crossings``). At fixed codes on the four corners, node 2 keeps
-77.2 to 77.6 degrees at code 111 and node 1 65.6 to 67.8 degrees at
-code 000. The change also took THD at ff_high_rc from -62.5 to
--63.9 dBc, and wake-up at tt from 10.4 to 8.4 us. The drawn cmfb grew from 10 714 to 10 857 um2. The
-new segments carry no DC current, but they take mismatch draws of their
-own, so the fixed-seed samples of every device after them draw anew.
-The offset of the 30 samples at tt moved from a sigma of 7.65 to
-7.55 mV (mean -0.76 to -0.28 mV, offset bench of ``make curves``),
-within the 13 % standard error of a sigma from 30 samples.
+the gain above it, so the crossover rises as the zero falls. Both
+integrators use the same cmfb cell, so node 1's loop moved too. In
+scratch decks with a schematic cmfb on node 2 at ff_high_rc, code 111,
+three segments gave 64.4 degrees and a compensation capacitor of twice
+the area 61.5 degrees, against 48.0 degrees before. With four segments,
+at the picked code, node 1 has 70.9 to 75.4 degrees and node 2 79.0 to
+84.4 degrees at the four corners and the eight crossings (cmloop bench,
+``signoff sim`` and ``make crossings``). At fixed codes on the four
+corners, node 2 keeps 77.2 to 77.6 degrees at code 111 and node 1 65.6
+to 67.8 degrees at code 000. The change also took THD at ff_high_rc from
+-62.5 to -63.9 dBc, and wake-up at tt from 10.4 to 8.4 us. The drawn
+cmfb grew from 10 714 to 10 857 um2. The new segments carry no DC
+current, but they take mismatch draws of their own, so the fixed-seed
+samples of every device after them draw anew. The offset of the 30
+samples at tt moved from a sigma of 7.65 to 7.55 mV (mean -0.76 to -0.28
+mV, offset bench of ``make curves``), within the 13 % standard error of
+a sigma from 30 samples.

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "middlebrook.sp"
 BENCH = ROOT / "benches" / "cmloop.sp"
+DRIVE = ROOT / "benches" / "drive.spice"
 
 # the lines that turn the two injections into the loop gain
 FORMULA = ["let tv = -v(cmo1)/v(cmi1)",
@@ -68,11 +69,13 @@ def test_bench_breaks_the_loops_at_the_picked_code():
     text = BENCH.read_text()
     lines = [line.split() for line in text.splitlines()]
     assert ".include trim_search.spice" in text
+    assert ".include drive.spice" in text
     dut = next(words for words in lines if words and words[0] == "Xdut")
     assert dut[6:9] == ["tr0", "tr1", "tr2"]
+    drive = [line.split() for line in DRIVE.read_text().splitlines()]
     for bit in range(3):
         assert ["Et%d" % bit, "tr%d" % bit, "0", "avdd", "0",
-                "{b%d}" % bit] in lines
+                "{b%d}" % bit] in drive
     control = text.split(".control", 1)[1]
     assert control.index("alterparam asig = 0") < control.index(
         "alterparam v1 = 1")
